@@ -1,0 +1,83 @@
+* Sentil reset during supply ramps
+
+.include $ROOT/benches/part.spice
+
+.param ta=10u va=1.8 tb=400u vb=1.8 tc=0.5m vc=1.72 td=3.2m vd=1.45 te=6.7m ve=1.8
+vsupply supply 0 pwl(0 0 {ta} {va} {tb} {vb} {tc} {vc} {td} {vd} {te} {ve})
+rsupply supply vdd 10
+
+* ramp time, read back by the control section
+vramp ramp_time 0 {tramp}
+rramp ramp_time 0 1meg
+
+.control
+* rising threshold, by a 0.1 V/ms sweep up from below the falling threshold
+tran 5u 6.7m uic
+let release_margin = v(rst_n) - 0.7*v(vdd)
+meas tran static_time when release_margin=0 rise=last from=3.2m
+meas tran vth_rise_v find v(vdd) at=static_time
+meas tran ramp_seconds find v(ramp_time) at=1u
+
+* Results are kept in shell variables, because each tran starts a plot of its own.
+set vth_rise = $&vth_rise_v
+set ramp = $&ramp_seconds
+set release_worst = 0
+set held_worst = 0
+set edges_total = 0
+
+* cold ramp with a 500 us pause 20 mV below the rising threshold, then one without the pause
+foreach pause 500u 1n
+  let pause_level = $vth_rise - 0.02
+  let slope = 1.8/$ramp
+  let t1 = pause_level/slope
+  let t2 = t1 + $pause
+  let t3 = t2 + (1.8 - pause_level)/slope
+  let t4 = t3 + 500u
+  let t5 = t4 + 1u
+  alterparam ta = $&t1
+  alterparam va = $&pause_level
+  alterparam tb = $&t2
+  alterparam vb = $&pause_level
+  alterparam tc = $&t3
+  alterparam vc = 1.8
+  alterparam td = $&t4
+  alterparam vd = 1.8
+  alterparam te = $&t5
+  alterparam ve = 1.8
+  reset
+  tran 5u $&t5 uic
+
+  * release, timed to the last rising edge
+  let release_margin = v(rst_n) - 0.7*v(vdd)
+  let crossing_margin = v(vdd) - $vth_rise
+  meas tran crossing_time when crossing_margin=0 rise=1
+  meas tran release_time when release_margin=0 rise=last
+  let release_us = (release_time - crossing_time)*1e6
+  if release_us gt $release_worst
+    set release_worst = $&release_us
+  end
+
+  * highest rst_n between 0.7 V and the rising threshold
+  let window = (v(vdd) ge 0.7) and (time lt crossing_time)
+  let share = window*v(rst_n)/(v(vdd) + 1 - window)
+  let held = 100*vecmax(share)
+  if held gt $held_worst
+    set held_worst = $&held
+  end
+
+  * rst_n edges from 0.7 V on
+  let released = release_margin gt 0
+  let awake = v(vdd) ge 0.7
+  let count = length(released)
+  let changes = (released[1,count-1] - released[0,count-2])*awake[1,count-1]
+  let edges = $edges_total + mean(abs(changes))*(count-1)
+  set edges_total = $&edges
+end
+
+let release_us = $release_worst
+let held_pct = $held_worst
+let edges = $edges_total
+print release_us held_pct edges
+.endc
+
+.end

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan,
+the limits and the tool notes, and it was fixed after that review. A second reading of the plan
+raised three more cases. This table keeps each finding with the case that fails, its severity,
+the fix and the run that covers it now. Rows whose cover is not built yet say so, and the same
+items stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The V_R1 equation carried the 1−exp(−VGS1/VT) term with the wrong sign, and M1 sat at a
+       few VT, where the term reaches 28 mV at 70 C.
+     - serious
+     - Sign corrected, so V_R1 carries +n1·VT·ln(1−exp(−VGS1/VT)), which is negative. M1 is
+       seven lvt units at about 2.2 nA each, so VGS1 is 11.1 VT at tt, 27 C and 7.5 VT at ff,
+       70 C, and the term stays under 0.03 mV.
+     - ``make tables`` prints VGS1/VT and the term at each corner; vth_fall_trimmed. The model
+       and model_agreement are not built yet.
+   * - R2
+     - n1 and n2 differ, so R1's value and its silicon TC (dropped by ngspice) reach VREF.
+     - serious
+     - Separate n1 and n2 in the tables (1.34 and 1.61 at tt). R1 is 10.8 MΩ, which keeps the
+       resistor-TC shift of the threshold inside its 7 mV budget.
+     - ``make tables``. The silicon-TC run with tc1 and tc2 written onto the resistors is not
+       built yet.
+   * - R3
+     - Binary segments below vtap made the step non-uniform and the MSB carry large.
+     - serious
+     - Segments in the upper leg just above vtap, built from 1, 2, 4, 8 and 16 unit resistors.
+     - vth_fall_trimmed with mismatch; the trim bench prints the smallest and largest step it saw.
+   * - R4
+     - The start-up delay could end before VREF settled.
+     - serious
+     - Delay charged from pbias into a 22 × 22 um MIM capacitor, about 70 us at tt once the core
+       carries current. The ramp bench pauses 500 us 20 mV below the rising threshold.
+     - ramp_10us_held, ramp_10ms_held
+   * - R5
+     - The ramp bench started warm from the threshold sweep.
+     - serious
+     - Each cold ramp is its own transient with uic. The delay capacitor is emptied whenever
+       either sense drops.
+     - ramp_10us_*, ramp_10ms_*, ref_startup
+   * - R6
+     - Release was timed to the first edge, and no bench crossed the supply-low trip.
+     - serious
+     - Release timed to the last rising edge with a 500 us tail, and edges counted. monitor adds
+       brown-outs to 1.0 V and 0.5 V.
+     - ramp_*_release, monitor_tt, monitor_corners
+   * - R7
+     - monitor at mid code fails parts whose untrimmed threshold is far off.
+     - serious
+     - monitor runs the 27 C trim search per part first.
+     - monitor_corners
+   * - R8
+     - ripple passed a part stuck in reset, and iq passed a dead core.
+     - serious
+     - ripple fails unless released and prints the lowest rst_n. iq prints no figure unless rst_n
+       is released and VREF lies within 10% of 0.30 V.
+     - ripple_no_toggle, iq_typ
+   * - R9
+     - Start-up judged against the designed VREF failed good corners, and against its own final
+       value passed a wrong state.
+     - serious
+     - Settling against the value 2 ms after the supply is final, which must lie within 10% of
+       0.30 V with I1 within 30% of 15 nA (measured by an ammeter in the R1 branch).
+     - ref_startup
+   * - R10
+     - The noise budget for the reference was used up by the mirror and resistors alone.
+     - minor
+     - I5 = 2·I1. The split is replaced by the .noise result.
+     - threshold_noise (stretch)
+   * - R11
+     - CI undercounted the trim searches and paid the model load per step.
+     - minor
+     - Each bench run is one ngspice process, with the code changed by alterparam and reset.
+     - CI time in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A vlow tap above the trim segments makes the supply-low trip move with the code, up to
+       1.76 V at code 0 and below 1.0 V at code 31.
+     - serious
+     - vlow comes from its own untrimmed string of 20 units (36 MΩ) at 0.45·VDD. The sense is
+       five long nfets against a narrow pbias pfet, with a trip near 1.2 V at tt.
+     - supply_low_trip, a project row that reads the trip at codes 0 and 31 at every corner
+       (limits 1.0 to 1.45 V); monitor (brown-out to 1.0 V)
+   * - S2
+     - The 500 us pause hides the start-up delay, so a release later than 200 us after a plain
+       10 us ramp passes.
+     - serious
+     - The ramp bench times release on a second cold ramp without the pause and prints the worse
+       of the two. The start-up was sped up (54 us at ss_cold) and the delay is about 70 us, so
+       start-up, delay and driver stay under 200 us.
+     - ramp_10us_release, ramp_10ms_release
+   * - S3
+     - The 7 mV resistor-TC allowance holds only for R1 near 10 MΩ, and no gating run sees it.
+     - serious
+     - R1 is 21 units, 10.8 MΩ, with V_R1 near 165 mV and I1 near 15 nA.
+     - The silicon-TC run, which must fail when the trimmed threshold leaves 1.5795 to 1.6605 V,
+       is not built yet and stands in ``signoff/pending``.
+
+Changes to the plan
+-------------------
+
+These changes were made during design. Each was checked by the runs named here, not by a separate
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Checked by
+   * - Compensation capacitor from pbias to vdd instead of a Miller capacitor
+     - The Miller capacitor closed a positive path and the core oscillated.
+     - ref_loop_pm
+   * - sentil_core has a port eaout for the EA output, tied to pbias in the top level
+     - The loop bench breaks both feedback paths at that one point.
+     - ref_loop_pm
+   * - sentil_startup ports are vdd, vss, nbias, r1n, and the kick is sensed on r1n
+     - The injection lifts nbias, so a sense on nbias ends the kick early.
+     - ref_startup, monitor
+   * - Comparator hysteresis from a steered pbias current, not cross-coupled loads
+     - Cross-coupled loads gave about 50 us of delay.
+     - reset_delay, hysteresis
+   * - sentil_comparator has a port hold, driven by sentil_driver until its start-up delay has
+       run out
+     - A cold ramp parked inside the hysteresis band released reset, because the comparator came
+       up in either state.
+     - ramp_10us_held, ramp_10ms_held
+   * - 15 × 15 um capacitor on VREF inside sentil_core
+     - The comparator's switching kicked VREF by over 1% through pbias.
+     - ref_startup
+   * - Separate untrimmed vlow string
+     - Second review, case S1.
+     - monitor
+   * - R1 of 10.8 MΩ, above the plan's 4 to 10 MΩ
+     - V_R1 of this pair is near 165 mV, so 15 nA needs 10.8 MΩ, and a larger R1 only shrinks
+       the resistor-TC error.
+     - ref_startup (I1)

@@ -1,0 +1,133 @@
+Design failures
+===============
+
+Each entry is a failure we met while building Sentil, with its cause and the fix that is now in
+the design or the benches.
+
+Reference core
+--------------
+
+Relaxation oscillation with a Miller capacitor
+   The first core put its compensation capacitor between pbias and r1p, as a Miller capacitor
+   around M3. The reference oscillated as a relaxation oscillator at every corner. The capacitor
+   closes a positive capacitive path into the EA's non-inverting input, which the negative loop
+   through R1 and M1 cannot override at high frequency. We moved the capacitor to the EA output
+   (pbias to vdd), where it adds to the mirror gate load and sets the dominant pole.
+
+Start-up kick sensed on the PMOS side
+   The first start-up circuit turned its kick off when it saw current on nbias. Its own injection
+   lifts nbias, so it reported bias that was not there, ended the kick early and left the core in
+   its zero-current state. The sense now watches r1n, which only rises when M1 carries current
+   through R1.
+
+Collapse after a strong kick at ff, 70 C
+   A 1 uA injection into the M2 gate drove the core far past its operating point. When the kick
+   ended, the loop swung back through zero current and stayed there. The kick is now a mirrored
+   fraction of the kick current, so it fades as the core current builds up.
+
+Leaky pull-up holding the kick on at ff, 70 C
+   A short-channel pfet kept the absent node of the start-up circuit high. At ff, 70 C its leakage
+   beat the sense transistor, so the kick never ended. The pull-up is now a long device.
+
+Slow start-up at ss, 0 C
+   The reference took 137 us at ss_cold to settle after a 10 us ramp, against 100 us allowed. The
+   start-up is limited by the rate at which the EA pulls pbias down against the gate load of every
+   pbias-driven device. We replaced the driver's two stacks of six pbias units by narrow single
+   pfets, which cut the pbias load by about a third, and raised the injection mirror from 1:95 to
+   1:32. The settling time is now 54 us at ss_cold (startup bench, ``signoff sim``).
+
+Divider and comparator
+----------------------
+
+Slow hysteresis from cross-coupled loads
+   Hysteresis from cross-coupled load devices in weak inversion gave a comparator delay near
+   50 us. We steer a small pbias-derived current into the side that holds the present state
+   instead, which keeps the delay at 8 to 11 us.
+
+Too much hysteresis from a four-unit stack
+   With the hysteresis current taken from a stack of four pbias units, the input-referred
+   hysteresis was 14.5 mV (about 78 mV at the supply, at the edge of the limit). Six units in
+   series bring it to about 9.5 mV.
+
+Input pair drift at ff, 70 C
+   With the pfet pair's bulk tied to the tail, the offset drifted by 2.4 mV at ff, 70 C as the pair
+   left saturation above the mirror. The bulk now goes to vdd, where the body effect lifts the
+   tail and keeps the pair saturated.
+
+Reset driver
+------------
+
+Bias sense fooled by leakage at ff, 70 C
+   The bias-present sense used a short pfet (l = 0.35 um) to hold bias_absent high with no core
+   current. At ff, 70 C its leakage beat the nbias sense transistor, so reset was never released.
+   The leak device is now l = 4 um.
+
+Supply-low sense released down to 1.1 V
+   The first supply-low sense, one nfet of l = 8 um on vlow, still read the supply as good at
+   1.1 V. It is now a stack of five l = 20 um devices, with a trip near 1.2 V at tt.
+
+No transient at ss with one nfet_01v8 of w = 0.42, l = 20
+   With a sense nfet of w = 0.42 um and l = 20 um, every cold-start transient at ss stopped at the
+   first time point with a timestep-too-small error. Any other width or length ran, so we use
+   w = 0.5 um.
+
+Release inside the hysteresis band after power-up
+   On a 10 us cold ramp paused 20 mV below the rising threshold, rst_n was released during the
+   pause at every corner (ramp_10us_held read 100% of VDD). The supply sat inside the hysteresis
+   band, where the comparator may come up in either state, and nothing forced it low. The driver
+   now holds the comparator in its low state (port hold) until its start-up delay has run out,
+   so the comparator then needs the rising threshold to release.
+
+Comparator hold kicking VREF
+   The first hold pulled drain_n to ground. Its release swung drain_n by 0.85 V and kicked VREF
+   by 1.5% through the input pair, and the start-up bench read 117 us of settling at tt. The hold
+   now cuts the second stage from ground instead. A 15 × 15 um capacitor on VREF, about 8 us with
+   R0 and the comparator's input gate, halves the kick that still reaches VREF through pbias when the comparator switches. The
+   start-up bench now reads 37 us at tt.
+
+rst_n high at low supply on a cold ramp
+   The halt gate and the delay detector had normal-Vth pull-ups, which do not turn on below about
+   0.8 V, so on a cold ramp rst_n followed VDD up to about 0.5 V. These pull-ups are now lvt
+   devices, and rst_n stays under 1% of VDD along the whole 10 us ramp at every corner (dev
+   decks on the continuous models).
+
+Benches
+-------
+
+Resistor model running away at ff, 0 C
+   One mismatch sample of the trim bench at ff and 0 C never released rst_n. Replaying that run
+   showed VREF at minus a megavolt from about 40 us on: a Newton step put hundreds of volts across
+   a res_xhigh_po unit, where the kit's voltage coefficient makes its resistance negative, and
+   the solution ran away. With vntol at 10 uV the same run is correct, so every run now uses
+   ``vntol=1e-5``. The iq and start-up benches give no figure unless VREF lies within 10% of
+   0.30 V, which catches such a run.
+
+Transient stalls at the foot of a cold ramp at ff_hot
+   The 10 ms cold ramp at ff_hot took steps of about a nanosecond while the supply was below a
+   millivolt and ran for tens of minutes. Gear integration alone did not cure it. With the
+   voltage tolerance vntol raised from 1 uV to 10 uV the first 100 us take 72 steps. Every run
+   now uses ``method=gear vntol=1e-5``, set once in the sign-off configuration.
+
+Vectors lost between analyses
+   Each ngspice analysis opens a plot of its own, so a vector measured in one run was missing in
+   the next. Benches with several runs keep their results in shell variables (``set``).
+
+Slow transients
+   ngspice caps the time step at the print step when no maximum is given, so a 1.5 ms transient
+   with a 1 us print step took 49 s. The benches use a 5 us print step and let the breakpoints of
+   the supply waveform place the edges.
+
+Temperature lost on reset
+   ngspice's ``reset`` restores the deck's temperature, so a run after a code change went back to
+   27 C. The trim benches set the temperature before every transient and fail unless ngspice
+   reports it.
+
+Ripple source off-centre
+   A pulse source sits at its first level before its delay, which put the supply 50 mV low from
+   the start of the ripple bench. The pulse now runs from 0 to 100 mV and the base drops 50 mV at
+   the first edge.
+
+Duplicate buffer definition
+   Including the rst_n load buffer twice only gives an ngspice warning, and the first definition
+   wins. The trim benches now fail on a redefinition and skip their own copy when the netlist
+   already holds the buffer.

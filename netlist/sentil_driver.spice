@@ -1,0 +1,82 @@
+* Sentil reset driver
+
+.subckt sentil_driver vdd vss cmp vlow pbias nbias rst_n hold
+
+* supply-low sense, about a tenth of a pbias unit against five long nfets on vlow
+* supply_low is high while vlow is below about 0.55 V, which is near 1.2 V at the supply.
+* The pull-ups of both senses are narrow pfets and not stacks of units, to keep the gate load
+* on pbias small, since that load slows the core's start-up.
+xmp_low supply_low pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_low_1 supply_low vlow sense_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmn_low_2 sense_1 vlow sense_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmn_low_3 sense_2 vlow sense_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmn_low_4 sense_3 vlow sense_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmn_low_5 sense_4 vlow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* bias-present sense on the NMOS side, an M2 unit against about a tenth of a pbias unit
+* A leaky pfet holds bias_absent high when the core carries no current at all.
+xmp_bias bias_absent pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_bias_leak bias_absent vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_bias bias_absent nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sense buffers
+xmp_supply_ok supply_ok supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_supply_ok supply_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_bias_ok bias_ok bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_bias_ok bias_ok bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* halt, high while either sense fails
+* lvt pull-ups, so that halt and waiting already hold rst_n low from about 0.5 V on a cold
+* ramp, while the normal-Vth pull-ups of the output are still off.
+xmp_halt_a halt supply_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_halt_b halt bias_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_halt_a halt supply_ok halt_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_halt_b halt_m bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up delay, one pbias unit into the delay capacitor
+* The capacitor is emptied at once by xmn_clear whenever halt rises, so no charge survives a brown-out.
+xmp_charge charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_gate delay halt charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_clear delay halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* delay detector, long devices to limit the crowbar current while delay ramps
+xmp_waiting waiting delay vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_waiting waiting delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* comparator hold, a buffered copy of waiting
+xmp_hold_n hold_n waiting vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_hold_n hold_n waiting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_hold hold hold_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_hold hold hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* deglitch, a starved inverter into a small capacitor
+* Both edges are starved, so a comparator kick shorter than about 2 us never reaches rst_n.
+xmp_filter_source filter_up pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_filter cmp_slow cmp filter_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_filter cmp_slow cmp filter_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_filter_sink filter_down nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcfilter cmp_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* rst_n, low while halt, waiting or cmp_slow is high
+xmp_out_a out_1 halt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_out_b out_2 waiting out_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_out_c rst_n cmp_slow out_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_out_a rst_n halt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_out_b rst_n waiting vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_out_c rst_n cmp_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire load
+cw_supply_low supply_low vss 5f
+cw_bias_absent bias_absent vss 5f
+cw_supply_ok supply_ok vss 5f
+cw_bias_ok bias_ok vss 5f
+cw_halt halt vss 5f
+cw_waiting waiting vss 5f
+cw_hold_n hold_n vss 5f
+cw_filter_up filter_up vss 5f
+cw_filter_down filter_down vss 5f
+cw_out_1 out_1 vss 5f
+cw_out_2 out_2 vss 5f
+
+.ends sentil_driver

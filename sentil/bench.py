@@ -1,0 +1,253 @@
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import deck, trim
+from .session import Session, SimulationError
+from .waveform import crossing, read_wrdata, released_at
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "netlist" / "sentil.spice"
+
+SUPPLY_CORNERS = 24
+SIGNALS = ("v(vdd)", "v(rst_n)")
+
+# Threshold runs
+SEARCH_TEMPERATURE = 27.0
+TOP = 1.8
+POWER_UP = 20e-6
+FALL_START = 420e-6
+FAST_SLOPE = 1e3
+SLOW_SLOPE = 40.0
+COARSE_SLOPE = 500.0
+COARSE_BOTTOM = 1.1
+FINE_STEP = 5e-6
+COARSE_STEP = 10e-6
+
+# Window edges around an expected threshold, V
+GUARD = 0.005
+FIRST_SPREAD = 0.025
+PREDICTED_SPREAD = 0.012
+TEMPERATURE_SPREAD = 0.025
+RISE_SPAN = 0.12
+RISE_DWELL = 40e-6
+MAX_ATTEMPTS = 3
+
+
+class WindowMissed(SimulationError):
+    pass
+
+
+@dataclass
+class Environment:
+    header: Path
+    netlist: Path
+    folder: Path
+    temperature: float
+
+    @classmethod
+    def from_environ(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("missing environment: " + ", ".join(missing))
+        try:
+            temperature = float(environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise SimulationError(f"SIGNOFF_TEMP is not a number: {environ['SIGNOFF_TEMP']!r}") from error
+        return cls(header=Path(environ["SIGNOFF_HEADER"]).resolve(),
+                   netlist=Path(environ["SIGNOFF_NETLIST"]).resolve(),
+                   folder=Path(environ["SIGNOFF_DIR"]).resolve(),
+                   temperature=temperature)
+
+
+def check_path(path):
+    if not path.is_file():
+        raise SimulationError(f"{path} does not exist")
+    if any(character.isspace() for character in str(path)):
+        raise SimulationError(f"{path} holds white space, which an ngspice .include cannot take")
+    return path
+
+
+class Part:
+    """One ngspice session around the bench deck of a bench.
+
+    The deck is parsed once. Runs change code, supply and ripple by
+    alterparam and reset, which keeps the mismatch draw of the first parse.
+    """
+
+    def __init__(self, environment, name, ripple=False):
+        self.folder = environment.folder
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.ripple = ripple
+        self.runs = 0
+
+        includes = [check_path(path) for path in (environment.header, environment.netlist, TOP_LEVEL)]
+        if not deck.defines_subckt(environment.netlist, deck.BUFFER_CELL):
+            includes.append(check_path(Path(deck.write_buffer_cell(str(self.folder)))))
+        deck_path = self.folder / f"{name}.cir"
+        deck_path.write_text(deck.deck_text([str(path) for path in includes], SUPPLY_CORNERS, ripple=ripple))
+
+        self.session = Session(self.folder / f"{name}.log", cwd=str(self.folder))
+        self.session.run(f"source {deck_path.name}")
+
+    def simulate(self, code, corners, stop, temperature, step, ripple=None, label="run"):
+        params = deck.code_params(code)
+        params.update(deck.supply_params(corners, SUPPLY_CORNERS))
+        if ripple is not None:
+            if not self.ripple:
+                raise SimulationError("this deck has no ripple source")
+            params.update(ripple)
+        elif self.ripple:
+            params.update(deck.ripple_params(0.0, 0.0, 1))
+        self.session.alter(params)
+        self.session.run("reset")
+        self.session.transient(step, stop, temperature)
+
+        self.runs += 1
+        data_name = f"{self.name}_{self.runs:03d}_{label}.txt"
+        self.session.run(f"wrdata {data_name} " + " ".join(SIGNALS))
+        self.session.run("destroy all")
+        wave = read_wrdata(self.folder / data_name, SIGNALS, stop=stop)
+        return wave["time"], wave["v(vdd)"], wave["v(rst_n)"]
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+
+def power_up(top=TOP):
+    return [(0.0, 0.0), (POWER_UP, top), (FALL_START, top)]
+
+
+def check_released(time, supply, reset, before):
+    try:
+        _, at = crossing(time, supply, reset, "rise")
+    except SimulationError:
+        at = None
+    if at is None or at >= before or not released_at(time, supply, reset, before):
+        raise SimulationError(f"rst_n not released by {before * 1e6:.0f} us after a cold power-up")
+    return at
+
+
+class ThresholdMeter:
+    """Falling and rising thresholds of one part at one temperature, on rst_n.
+
+    The supply falls fast to just above the expected threshold, then slowly
+    through a window, so the comparator delay costs under a millivolt.
+    """
+
+    def __init__(self, part, temperature):
+        self.part = part
+        self.temperature = temperature
+        self.falls = {}
+
+    def expected(self, code):
+        known = sorted(self.falls, key=lambda other: abs(other - code))
+        if len(known) >= 2:
+            low, high = sorted(known[:2])
+            slope = (self.falls[high] - self.falls[low]) / (high - low)
+            return self.falls[low] + slope * (code - low), PREDICTED_SPREAD
+        if len(known) == 1:
+            other = known[0]
+            distance = abs(code - other)
+            spread = max(PREDICTED_SPREAD, 0.15 * distance * abs(trim.NOMINAL_STEP))
+            return self.falls[other] + trim.NOMINAL_STEP * (code - other), spread
+        return None, None
+
+    def coarse(self, code):
+        fall_end = FALL_START + (TOP - COARSE_BOTTOM) / COARSE_SLOPE
+        corners = power_up() + [(fall_end, COARSE_BOTTOM)]
+        time, supply, reset = self.part.simulate(code, corners, fall_end, self.temperature, COARSE_STEP,
+                                                 label=f"coarse_{code}")
+        check_released(time, supply, reset, FALL_START)
+        level, _ = crossing(time, supply, reset, "fall", after=FALL_START)
+        return level
+
+    def window_run(self, code, top, bottom, rise=False):
+        """Fall from top to bottom slowly; with rise, dwell and climb back slowly."""
+        slow_start = FALL_START + (TOP - top) / FAST_SLOPE
+        slow_end = slow_start + (top - bottom) / SLOW_SLOPE
+        corners = power_up() + [(slow_start, top), (slow_end, bottom)]
+        stop = slow_end
+        if rise:
+            rise_start = slow_end + RISE_DWELL
+            rise_top = top + RISE_SPAN
+            stop = rise_start + (rise_top - bottom) / SLOW_SLOPE
+            corners += [(rise_start, bottom), (stop, rise_top)]
+        time, supply, reset = self.part.simulate(code, corners, stop, self.temperature, FINE_STEP,
+                                                 label=f"{'both' if rise else 'fall'}_{code}")
+        check_released(time, supply, reset, FALL_START)
+
+        try:
+            fall, fall_time = crossing(time, supply, reset, "fall", after=FALL_START)
+        except SimulationError as error:
+            raise WindowMissed(f"no falling threshold above {bottom:.4f} V at code {code}") from error
+        if fall > top - GUARD or fall_time < slow_start:
+            raise WindowMissed(f"falling threshold at code {code} lies above the window top {top:.4f} V")
+        if not rise:
+            return fall, None
+
+        # rst_n must stay asserted through the dwell and release on the climb
+        rising, rise_time = crossing(time, supply, reset, "rise", after=fall_time)
+        if rise_time < rise_start:
+            raise SimulationError(f"rst_n released at {rise_time * 1e6:.1f} us while the supply was still low")
+        if rising <= fall:
+            raise SimulationError(f"rising threshold {rising:.4f} V is not above the falling one {fall:.4f} V")
+        return fall, rising
+
+    def measure(self, code, expected=None, spread=None, rise=False):
+        if expected is None:
+            expected, spread = self.expected(code)
+        for _ in range(MAX_ATTEMPTS):
+            if expected is None:
+                expected, spread = self.coarse(code), FIRST_SPREAD
+            try:
+                fall, rising = self.window_run(code, expected + spread + GUARD, expected - spread, rise)
+            except WindowMissed as error:
+                print(f"window missed, measuring coarse again: {error}", file=sys.stderr)
+                expected = None
+                continue
+            self.falls[code] = fall
+            return fall, rising
+        raise SimulationError(f"falling threshold at code {code} not found in {MAX_ATTEMPTS} windows")
+
+    def falling(self, code):
+        return self.measure(code)[0]
+
+
+def trim_search(part):
+    """One-point trim at 27 C on the whole part."""
+    meter = ThresholdMeter(part, SEARCH_TEMPERATURE)
+    return trim.search(meter.falling)
+
+
+def thresholds_at(part, code, temperature, expected):
+    """Falling and rising thresholds at a temperature, near a threshold known at 27 C."""
+    meter = ThresholdMeter(part, temperature)
+    fall, rising = meter.measure(code, expected=expected, spread=TEMPERATURE_SPREAD, rise=True)
+    return fall, rising
+
+
+def report(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main(body):
+    """Run a bench body; any failure goes to stderr and a non-zero exit."""
+    try:
+        environment = Environment.from_environ()
+        body(environment)
+    except (SimulationError, trim.TrimError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
