@@ -54,7 +54,8 @@ The trim procedure is in doc/trim.rst.
 All figures come from one run of `make signoff` (`signoff run signoff/sentil.toml`) on
 2026-12-22, with every block simulated from its schematic netlist (no layout is drawn yet). The
 verdict of that run was SIGNOFF OPEN, with model_agreement the only failing row, which stands in
-`signoff/pending`. The spec part took 335 s on 8 cores.
+`signoff/pending`. The spec part took 335 s on 8 cores, and the whole of `.ci/run` on a clean
+clone (tests and sign-off) took 6 min 18 s.
 
 | Row | Limit | Worst | Range over corners and samples |
 |---|---|---|---|
