@@ -44,7 +44,14 @@ meas ac dc_gain_db find loop_db at=1
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_deg
-print pm_deg
+
+* a core found in its zero-current state gives no figure
+let vref_ok = abs(op1.v(vref) - 0.30) lt 0.03
+if vref_ok
+  print pm_deg
+else
+  echo "loop: VREF at the operating point is outside 10% of 0.30 V, no figure"
+end
 .endc
 
 .end

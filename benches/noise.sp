@@ -16,7 +16,14 @@ print vref_v
 noise v(xdut.vtap, xdut.vref) vsupply dec 20 1 10k
 setplot noise2
 let vth_noise_mv = inoise_total*1e3
-print vth_noise_mv
+
+* a core found in its zero-current state gives no figure
+let vref_ok = abs(op1.vref_v - 0.30) lt 0.03
+if vref_ok
+  print vth_noise_mv
+else
+  echo "noise: VREF at the operating point is outside 10% of 0.30 V, no figure"
+end
 .endc
 
 .end

@@ -91,16 +91,3 @@ def reset_edges(time, supply, reset, floor=JUDGE_FLOOR):
             edges.append((float(moment), "fall"))
     return edges
 
-
-def reset_state(time, supply, reset, floor=JUDGE_FLOOR):
-    """Per sample: 1 released, 0 asserted, following the edges of reset_edges."""
-    state = np.zeros(len(time), dtype=int)
-    released = 0
-    for index, (level, output) in enumerate(zip(supply, reset)):
-        if level >= floor:
-            if not released and output > RELEASE_FRACTION * level:
-                released = 1
-            elif released and output < ASSERT_FRACTION * level:
-                released = 0
-        state[index] = released
-    return state
