@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: deps test signoff tables plots clean
+.PHONY: deps test signoff tables plots results clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,6 +18,10 @@ tables: deps
 # datasheet plots, from the last sign-off run
 plots: deps
 	$(PYTHON) doc/plots.py
+
+# results tables of the README and the datasheet, from the last sign-off run
+results:
+	$(PYTHON) doc/results.py --run "$(RUN)"
 
 clean:
 	rm -rf build

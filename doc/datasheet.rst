@@ -3,9 +3,8 @@ Sentil datasheet
 
 Sentil is a brown-out and power-on-reset monitor for a 1.8 V SKY130 core. It holds rst_n low while
 VDD is below a trimmed falling threshold of 1.62 V and releases it once VDD is back above the
-threshold plus its hysteresis. It draws about 290 nA at 1.8 V. All figures here are from the
-schematic netlist in the sign-off run of 2026-12-22 (``make signoff``) unless a line says
-otherwise. The layout is not drawn yet.
+threshold plus its hysteresis. It draws under 300 nA at 1.8 V. All figures here are from the
+schematic netlist in the sign-off run named in the table below. The layout is not drawn yet.
 
 Pins
 ----
@@ -23,23 +22,10 @@ Electrical characteristics
 --------------------------
 
 Over tt (1.8 V, 27 C), ss_cold (ss, 1.55 V, 0 C, resistors and capacitors high) and ff_hot (ff,
-1.98 V, 70 C, low), with 10 mismatch samples per corner for the threshold.
+1.98 V, 70 C, low), with 10 mismatch samples per corner for the threshold and 5 for the whole
+monitor. The table is written by ``doc/results.py`` from the sign-off run it names.
 
-=============================================== ============== ============ =================
-Parameter                                       Condition      Value        Limit
-=============================================== ============== ============ =================
-Falling threshold after the 27 C trim           0 and 70 C     1.607-1.633  1.5795-1.6605 V
-Hysteresis                                      trimmed code   51-52 mV     30-80 mV
-Quiescent current                               tt, 1.8 V      289 nA       500 nA
-Quiescent current                               ff_hot         370 nA       1500 nA (stretch)
-Reset delay                                     1 V/ms fall    9.9-15.8 us  30 us
-Release after the rising threshold              10 us ramp     83-156 us    200 us
-Release after the rising threshold              10 ms ramp     7-12 us      200 us
-Reference start-up                              10 us ramp     up to 52 us  100 us
-Reference loop phase margin                                    61-62 deg    45 deg
-Supply-low trip                                 codes 0, 31    1.14-1.22 V  1.0-1.45 V
-Threshold noise, 1 Hz to 10 kHz (estimate)      1.62 V         1.02-1.09 mV 2 mV rms (stretch)
-=============================================== ============== ============ =================
+.. include:: results.rst
 
 The noise estimate comes from ``.noise`` at the comparator input, referred to the supply, and
 leaves out the comparator's own noise. The resistor temperature coefficient is not simulated,
@@ -52,19 +38,19 @@ Operation
 On a rising supply, rst_n is held low while any of four conditions holds: VDD is below the
 supply-low trip near 1.2 V, the reference core carries no current on its NMOS side, the start-up
 delay has not run out, or the comparator sees VDD below its rising threshold. The delay is
-charged from the core's bias current into a MIM capacitor and lasts about 70 us at tt once the
-core runs, so VREF has settled before the comparator is trusted. Until the delay runs out the
-comparator is held in its low state, so a supply that stops inside the hysteresis band after
-power-up keeps reset asserted.
+charged from the core's bias current into a MIM capacitor, so it only starts once the core runs,
+and VREF has settled before the comparator is trusted. The release times in the table above
+include it. Until the delay runs out the comparator is held in its low state, so a supply that
+stops inside the hysteresis band after power-up keeps reset asserted.
 
-On a falling supply, the comparator asserts rst_n within about 16 us of the supply crossing the
-falling threshold at 1 V/ms. A starved inverter of 2 to 5 us on the comparator path filters
-short kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle. A brown-out below the
+On a falling supply, the comparator asserts rst_n soon after the supply crosses the falling
+threshold (reset_delay in the table). A starved inverter of 2 to 5 us on the comparator path
+filters short kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). A brown-out below the
 supply-low trip empties the delay capacitor, and the next recovery runs the full start-up
 delay again.
 
-rst_n is specified from 0.7 V up, where it stayed under 0.003% of VDD on both cold ramps at
-every corner (ramp bench). Below 0.7 V it is not judged.
+rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps at every
+corner. Below 0.7 V it is not judged.
 
 .. figure:: monitor_tt.png
 
@@ -75,8 +61,7 @@ Trimming
 --------
 
 The part is trimmed once, at 27 C, to the code whose falling threshold lies nearest 1.62 V. A pin
-tied high shorts its segment of the divider, so the threshold falls by about 21 mV per code, from
-about 1.95 V at code 0 to 1.29 V at code 31. The procedure and the threshold measurement are in
+tied high shorts its segment of the divider, so the threshold falls by about 21 mV per code. The procedure and the threshold measurement are in
 doc/trim.rst.
 
 .. figure:: threshold_trimmed.png

@@ -43,7 +43,7 @@ First review
    * - R4
      - The start-up delay could end before VREF settled.
      - serious
-     - Delay charged from pbias into a 22 × 22 um MIM capacitor, about 70 us at tt once the core
+     - Delay charged from pbias into a 22 × 22 um MIM capacitor, so it only starts once the core
        carries current. The ramp bench pauses 500 us 20 mV below the rising threshold.
      - ramp_10us_held, ramp_10ms_held
    * - R5
@@ -112,8 +112,8 @@ Second review
        10 us ramp passes.
      - serious
      - The ramp bench times release on a second cold ramp without the pause and prints the worse
-       of the two. The start-up was sped up (54 us at ss_cold) and the delay is about 70 us, so
-       start-up, delay and driver stay under 200 us.
+       of the two. The start-up was sped up (ref_startup at ss_cold) so that start-up, delay and
+       driver stay under 200 us, which ramp_10us_release checks at every corner.
      - ramp_10us_release, ramp_10ms_release
    * - S3
      - The 7 mV resistor-TC allowance holds only for R1 near 10 MΩ, and no gating run sees it.

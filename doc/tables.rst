@@ -52,9 +52,10 @@ ff_hot    70 C    1.321  1.598  +8.0 uV/K          −203.2 uV/K        4.93 (1.
 The slopes and the zero-TC ratio are taken at 27 C on each process's models, while n1 and n2 are
 given at the corner's own temperature. The design ratio of 5.25 leaves VGS2 − VGS1 (about 165 mV)
 slightly PTAT, by 48 to 59 ppm/K, in this open pair. With W1/W2 = 7/2, zero TC of the pair alone
-would need k = 1.40 instead of 1.5. We keep 5.25 because VREF of the closed loop, with the mirror
-and EA drain voltages and R0/R1, is flattest there (0.2987, 0.2987 and 0.2990 V at 0, 27 and
-70 C, tt, from a core bench). The first-order estimate exp(−S/(n2·k/q)) gives 4.3 instead of 4.9, because n2 falls with
+would need k = 1.40 instead of 1.5. We keep 5.25 because the closed loop, with the mirror and EA
+drain voltages and R0/R1, is what sets the drift of the part. The trimmed threshold of the whole
+part stays inside its limits from 0 to 70 C at every corner (vth_fall_trimmed in the sign-off
+run), and the silicon drift from the resistor TC is still to be estimated. The first-order estimate exp(−S/(n2·k/q)) gives 4.3 instead of 4.9, because n2 falls with
 temperature and rises with current density, so we trust the two simulated slopes and the scan,
 which agree. Both slope factors are higher than the first reading of the long-channel bins
 (n1 near 1.2, n2 near 1.4).

@@ -6,9 +6,8 @@ Design
 
 Sentil's falling threshold comes from the trimmed tap of the supply divider.
 Five static pins, trim0 to trim4, each short one binary-weighted segment of
-the upper leg when tied high. So the threshold falls as the code rises: about
-1.95 V at code 0, 1.61 V at code 16 and 1.29 V at code 31, about 21 mV per
-code. The pins have no decoder, and the integrator ties or fuses them, so
+the upper leg when tied high. So the threshold falls as the code rises, by about
+21 mV per code (the steps the search saw are in the results below). The pins have no decoder, and the integrator ties or fuses them, so
 they must hold their level from power-up.
 
 We trim once, at 27 C, to the code whose falling threshold lies nearest
