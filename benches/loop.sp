@@ -1,11 +1,11 @@
 * Sentil reference loop gain, broken at the error amplifier output
 
 * The blocks are wired as in the top level, except that eaout and pbias meet through the probe.
-xcore vdd vss r1p r1n vref eaout pbias nbias sentil_core
+xcore vdd vss r1p r1n vref eaout pbias nbias startbias absent sentil_core
 xrefres r1p r1n vref vss sentil_refres
-xdivider vdd vss vss vss vss vss vdd vtap vlow sentil_divider
+xdivider vdd vss vss vss vss vss vdd vtap vlow startbias sentil_divider
 xcomparator vdd vss vtap vref pbias hold cmp sentil_comparator
-xdriver vdd vss cmp vlow pbias nbias rst_n hold sentil_driver
+xdriver vdd vss cmp vlow pbias nbias startbias absent rst_n hold sentil_driver
 cw_r1p r1p vss 20f
 cw_r1n r1n vss 20f
 cw_vref vref vss 20f
@@ -15,6 +15,8 @@ cw_vtap vtap vss 20f
 cw_vlow vlow vss 20f
 cw_cmp cmp vss 20f
 cw_hold hold vss 20f
+cw_startbias startbias vss 20f
+cw_absent absent vss 20f
 creset rst_n vss 200f
 
 vsupply vdd 0 {vdd}

@@ -24,6 +24,7 @@ set ramp = $&ramp_seconds
 set release_worst = 0
 set held_worst = 0
 set edges_total = 0
+set release_void = 0
 
 * cold ramp with a 500 us pause 20 mV below the rising threshold, then one without the pause
 foreach pause 500u 1n
@@ -70,14 +71,26 @@ foreach pause 500u 1n
   let awake = v(vdd) ge 0.7
   let count = length(released)
   let changes = (released[1,count-1] - released[0,count-2])*awake[1,count-1]
-  let edges = $edges_total + mean(abs(changes))*(count-1)
+  let run_edges = mean(abs(changes))*(count-1)
+  let edges = $edges_total + run_edges
   set edges_total = $&edges
+
+  * A release counts only as one clean edge that holds to the end of the run.
+  let clean = (abs(run_edges - 1) lt 0.5) and (released[count-1] gt 0.5)
+  if clean eq 0
+    set release_void = 1
+  end
 end
 
 let release_us = $release_worst
 let held_pct = $held_worst
 let edges = $edges_total
-print release_us held_pct edges
+print held_pct edges
+if $release_void eq 0
+  print release_us
+else
+  echo "ramp: rst_n did not end released after exactly one release edge, no release figure"
+end
 .endc
 
 .end

@@ -3,7 +3,7 @@
 .include sentil_ea.spice
 .include sentil_startup.spice
 
-.subckt sentil_core vdd vss r1p r1n vref eaout pbias nbias
+.subckt sentil_core vdd vss r1p r1n vref eaout pbias nbias startbias absent
 
 * M3, I1 = 15 nA into R1 and M1, two mirror units of 7.5 nA
 xm3a r1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,6 +48,6 @@ xcc vdd pbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * delay only starts once the core carries current, and it still covers five of these.
 xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-xstart vdd vss nbias r1n sentil_startup
+xstart vdd vss nbias r1n startbias absent sentil_startup
 
 .ends sentil_core

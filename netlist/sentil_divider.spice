@@ -1,6 +1,6 @@
 * sentil_divider: trimmed supply divider and untrimmed vlow string
 
-.subckt sentil_divider vdd vss trim0 trim1 trim2 trim3 trim4 vtap vlow
+.subckt sentil_divider vdd vss trim0 trim1 trim2 trim3 trim4 vtap vlow startbias
 
 * lower leg, 7 double units
 * One unit is w=0.35 l=31.5 (232 kohm). A double unit is l=63, so R_bot is 14 units and vtap sits at 0.187 VDD at code 16.
@@ -79,28 +79,33 @@ xm_bit2 bit2_top trim2 bit1_top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 a
 xm_bit3 bit3_top trim3 bit2_top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_bit4 bit4_top trim4 bit3_top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vlow string, 20 units of w=0.35 l=244 (1.8 Mohm)
-* vlow/VDD is the count of units below vlow over 20 (9 now). To move it, rename vlow onto another low_k node.
-xr_low_1 low_1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_2 low_2 low_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_3 low_3 low_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_4 low_4 low_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_5 low_5 low_4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_6 low_6 low_5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_7 low_7 low_6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_8 low_8 low_7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_9 vlow low_8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_10 low_10 vlow vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_11 low_11 low_10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_12 low_12 low_11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_13 low_13 low_12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_14 low_14 low_13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_15 low_15 low_14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_16 low_16 low_15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_17 low_17 low_16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_18 low_18 low_17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_19 low_19 low_18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
-xr_low_20 vdd low_19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=244
+* vlow string, a start-up bias diode over 20 units of w=0.35 l=500 (3.7 Mohm)
+* The string carries about 20 nA at 1.8 V, set by the resistors and not by the core, so the
+* diode's gate (startbias) gives the core's start-up and bias sense a current that is there
+* while the core is dead. vlow/(VDD - VSG) is the count of units below vlow over 20 (12 now).
+* The string current is now about 20 nA, against 50 nA before the diode and the longer units.
+xmp_startbias_a startbias startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_startbias_b startbias startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_low_1 low_1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_2 low_2 low_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_3 low_3 low_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_4 low_4 low_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_5 low_5 low_4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_6 low_6 low_5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_7 low_7 low_6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_8 low_8 low_7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_9 low_9 low_8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_10 low_10 low_9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_11 low_11 low_10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_12 vlow low_11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_13 low_13 vlow vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_14 low_14 low_13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_15 low_15 low_14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_16 low_16 low_15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_17 low_17 low_16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_18 low_18 low_17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_19 low_19 low_18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xr_low_20 startbias low_19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
 * estimated wire load
 cw_bottom_1 bottom_1 vss 5f
@@ -170,9 +175,9 @@ cw_low_5 low_5 vss 5f
 cw_low_6 low_6 vss 5f
 cw_low_7 low_7 vss 5f
 cw_low_8 low_8 vss 5f
+cw_low_9 low_9 vss 5f
 cw_low_10 low_10 vss 5f
 cw_low_11 low_11 vss 5f
-cw_low_12 low_12 vss 5f
 cw_low_13 low_13 vss 5f
 cw_low_14 low_14 vss 5f
 cw_low_15 low_15 vss 5f
@@ -180,5 +185,6 @@ cw_low_16 low_16 vss 5f
 cw_low_17 low_17 vss 5f
 cw_low_18 low_18 vss 5f
 cw_low_19 low_19 vss 5f
+cw_startbias startbias vss 5f
 
 .ends sentil_divider

@@ -1,27 +1,30 @@
 * Sentil reset driver
 
-.subckt sentil_driver vdd vss cmp vlow pbias nbias rst_n hold
+.subckt sentil_driver vdd vss cmp vlow pbias nbias startbias absent rst_n hold
 
-* supply-low sense, about a tenth of a pbias unit against five long nfets on vlow
-* supply_low is high while vlow is below about 0.55 V, which is near 1.2 V at the supply.
-* The pull-ups of both senses are narrow pfets and not stacks of units, to keep the gate load
-* on pbias small, since that load slows the core's start-up.
-xmp_low supply_low pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* supply-low sense, a fifth of a pbias unit against five long nfets on vlow
+* supply_low is high while vlow is below about 0.5 V, which is near 1.25 V at the supply at tt.
+* The trip falls by about 3 mV/K with the nfet threshold, so it is set in the middle of its
+* 1.0 to 1.45 V window. With the core dead this node floats, but bias_absent then holds halt.
+xmp_low supply_low pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_low_1 supply_low vlow sense_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_low_2 sense_1 vlow sense_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_low_3 sense_2 vlow sense_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_low_4 sense_3 vlow sense_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_low_5 sense_4 vlow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* bias-present sense on the NMOS side, an M2 unit against about a tenth of a pbias unit
-* A leaky pfet holds bias_absent high when the core carries no current at all.
-xmp_bias bias_absent pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_bias_leak bias_absent vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn_bias bias_absent nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias-present sense on the start-up's absent node
+* absent is held high by a designed current while the core is dead. The sense trips near 0.2 V,
+* below the level where the start-up kick begins, so a core that dies is reported before it is
+* kicked back, and reset is asserted.
+xmp_bias bias_present startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_bias bias_present absent vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense buffers
 xmp_supply_ok supply_ok supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_supply_ok supply_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_bias_absent bias_absent bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_bias_absent bias_absent bias_present vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp_bias_ok bias_ok bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_bias_ok bias_ok bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -38,7 +41,7 @@ xmn_halt_b halt_m bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=
 xmp_charge charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_gate delay halt charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_clear delay halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * delay detector, long devices to limit the crowbar current while delay ramps
 xmp_waiting waiting delay vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -68,6 +71,7 @@ xmn_out_c rst_n cmp_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.
 
 * estimated wire load
 cw_supply_low supply_low vss 5f
+cw_bias_present bias_present vss 5f
 cw_bias_absent bias_absent vss 5f
 cw_supply_ok supply_ok vss 5f
 cw_bias_ok bias_ok vss 5f
