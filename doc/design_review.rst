@@ -122,6 +122,67 @@ Second review
      - The silicon-TC run, which must fail when the trimmed threshold leaves 1.5795 to 1.6605 V,
        is not built yet and stands in ``signoff/pending``.
 
+Review of the first landing
+---------------------------
+
+The first landing (every block as transistors, every row met at tt, ss_cold and ff_hot on the
+schematic) was reviewed by reading the netlists device by device and by a crossing run outside
+CI's three corners. Each serious case has a run that fails on the first landing's netlist and
+passes on the present one. The runs named below are project rows in ``signoff/sentil.toml`` or
+the crossings run (``make crossings``, table in ``doc/crossings.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The start-up kick needs absent high, and only the coupling capacitor (during a ramp) and
+       leakage put it there. From a dead core at a steady supply the core stayed dead for
+       milliseconds at ss and sf at 70 C, and took 185 us at ss_cold.
+     - serious
+     - absent is pulled up by a 1:38 mirror of the vlow string current (0.3 to 0.8 nA), which
+       is there with the core dead and loses to the sense of three M1 units once I1 passes
+       about a tenth of its design value. The string's top unit is a pfet diode (startbias).
+     - dead_start, a project row: the core starts from pbias at VDD and nbias, r1p, r1n and
+       VREF at 0 V at a steady supply and must settle within the ref_startup limit. It reads
+       185 us at ss_cold on the first landing's netlist. Crossings run, dead_start at all 20
+       crossings.
+   * - R13
+     - The bias-present sense read nbias, which the kick lifts, and with a dead core its node
+       was held by leakage. A core that died after release was never seen, and rst_n stayed
+       released through the fall.
+     - serious
+     - The driver senses absent, which a designed current holds high with the core dead. Its
+       pull-up is the same string mirror, and it trips near 0.2 V, below the level where the
+       kick begins, so reset is asserted before the core is kicked back.
+     - collapse_fall, a project row: the core is emptied for 5 us after release and the 1 V/ms
+       fall follows. On the first landing's netlist rst_n is never asserted at tt, ss_cold or
+       ff_hot, so the row gets no figure.
+   * - R14
+     - The ramp bench gave a release figure for a part that released and asserted again.
+     - minor
+     - No release figure unless rst_n ends above 70% of VDD and each cold ramp shows exactly one
+       release edge from 0.7 V on.
+     - ramp_10us_release, ramp_10ms_release
+   * - R15
+     - The vlow string drew 50 nA, and iq_typ read 289 nA against about 245 nA planned.
+     - minor
+     - The string has 20 units of 3.7 MΩ under its diode and draws about 20 nA. The iq bench
+       prints the current of every block, and the README restates the budget from it.
+     - iq_typ
+   * - R16
+     - At one crossing the supply-low trip read 0.975 V, under the project's 1.0 V floor.
+     - minor
+     - The tap moved to 12 of 20 units over the diode and the pull-up to a fifth of a pbias
+       unit, which centres the trip in its window. The trip still falls by about 3 mV/K, so
+       its spread over the crossings nearly fills the window.
+     - supply_low_trip; crossings run, trip at both end codes at all 20 crossings
+
 Changes to the plan
 -------------------
 
@@ -162,3 +223,20 @@ review.
      - V_R1 of this pair is near 165 mV, so 15 nA needs 10.8 MΩ, and a larger R1 only shrinks
        the resistor-TC error.
      - ref_startup (I1)
+   * - sentil_core has ports startbias and absent; sentil_divider has startbias; sentil_driver
+       has startbias and absent
+     - The start-up and the bias-present sense need a current that is there while the core is
+       dead (R12, R13), and the driver senses the start-up's own absent node.
+     - dead_start, collapse_fall
+   * - Supply-low pull-up of a fifth of a pbias unit and vlow at 12 of 20 units over a diode
+     - The diode at the top of the vlow string lowers vlow, and a pull-up from the string mirror
+       let the trip fall under 0.9 V at ff_hot, because that current shrinks with the supply.
+     - supply_low_trip
+   * - Start-up delay capacitor of 18 × 18 um instead of 22 × 22 um
+     - The delay now starts only once the core runs (absent low), so it no longer has to cover
+       the core's start-up, and the longer kick had pushed the release near 200 us.
+     - ramp_10us_release
+   * - Global ``reltol=1e-4`` beside gear and ``vntol=1e-5``
+     - A fast start-up at tt, 0 C with one mismatch draw threw a res_xhigh_po body into its
+       negative-resistance region (Design failures, Benches).
+     - vth_fall_trimmed

@@ -36,6 +36,21 @@ Slow start-up at ss, 0 C
    pfets, which cut the pbias load by about a third, and raised the injection mirror from 1:95 to
    1:32. The settling time is now 54 us at ss_cold (startup bench, ``signoff sim``).
 
+Dead core held by leakage at 70 C
+   From a dead core at a steady supply, the first start-up circuit stayed off for milliseconds
+   at ss and sf at 70 C, and took 185 us at ss_cold. Its absent node, which turns the kick on,
+   was pulled up only by the coupling capacitor during a ramp and by the leakage of an off pfet
+   against the sense device, and at those corners the sense leakage won. absent is now pulled
+   up by a 1:38 mirror of the vlow string current, which does not need the core.
+
+Long kick with the designed pull-up
+   The first cut of that pull-up kept one sense unit and the 4 × 4 um coupling capacitor. absent
+   then emptied at about 2 nA from near VDD, so the kick ran for 70 us after the core had
+   started, VREF overshot to 0.49 V, and settling took 100 us at ff, 70 C, 1.98 V (dev decks at
+   the crossings). The sense is now three M1 units and the kick nfet is 1 um wide, which gives
+   25 to 48 us from a dead core and at most 78 us after a 10 us ramp at the same crossings
+   (dev decks).
+
 Divider and comparator
 ----------------------
 
@@ -91,6 +106,19 @@ rst_n high at low supply on a cold ramp
    devices, and rst_n stays under 1% of VDD along the whole 10 us ramp at every corner (dev
    decks on the continuous models).
 
+Supply-low trip under 0.9 V with a string-mirror pull-up
+   We first fed the supply-low sense from the new startbias mirror, so that it would not need
+   the core. That current shrinks with the supply, and the trip fell from 1.24 V at tt to under
+   0.9 V at ff_hot (trip bench, ``signoff sim``). The pull-up is a fifth of a pbias unit again,
+   and vlow sits at 12 of 20 units over the string's diode. With the core dead the bias sense
+   holds reset, so the sense does not need its own current then.
+
+Release near 200 us after the start-up repair
+   With the bias sense on absent, the start-up delay starts only once the core runs, and after a
+   10 us ramp the release came at up to 200 us at ff, 0 C, 1.98 V. The delay capacitor is now
+   18 × 18 um, and rst_n now rises 104 to 148 us after the start of a 10 us ramp to 1.98 V at
+   the crossings (dev decks).
+
 Benches
 -------
 
@@ -131,3 +159,10 @@ Duplicate buffer definition
    Including the rst_n load buffer twice only gives an ngspice warning, and the first definition
    wins. The trim benches now fail on a redefinition and skip their own copy when the netlist
    already holds the buffer.
+
+Resistor model running away at tt, 0 C
+   After the start-up repair, one mismatch sample of the trim bench at tt and 0 C never released
+   rst_n. Replaying its last run showed VREF at −33 kV from about 40 us on, the same runaway of
+   the res_xhigh_po body as at ff, 0 C before, now set off by the faster start-up. The replay
+   with ``reltol=1e-4`` is correct and costs about a third more transient time, so every run
+   now adds it to gear and ``vntol=1e-5``.
