@@ -1,5 +1,10 @@
 * Sentil reference start-up from a cold supply
 
+.include $ROOT/netlist/sentil_refres.spice
+.include $ROOT/netlist/sentil_divider.spice
+.include $ROOT/netlist/sentil_comparator.spice
+.include $ROOT/netlist/sentil_driver.spice
+
 * The blocks are wired as in the top level, with an ammeter in the R1 branch.
 xcore vdd vss r1p r1n vref pbias pbias nbias startbias absent sentil_core
 xrefres r1p_resistor r1n vref vss sentil_refres
@@ -33,8 +38,14 @@ rramp ramp_time 0 1meg
 tran 1n 2n uic
 let ramp_seconds = v(ramp_time)[0]
 let stop = ramp_seconds + 2m
-let window_start = stop - 10u
 let step = stop/2000
+
+* The settling window holds at least four print steps, or a slow ramp leaves one point in it.
+let window = 10u
+if 4*step gt window
+  let window = 4*step
+end
+let window_start = stop - window
 set ramp = $&ramp_seconds
 set stop = $&stop
 set window_start = $&window_start
