@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: deps test signoff tables plots results clean
+.PHONY: deps test signoff tables plots results clean layout crossings silicon-tc
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -8,8 +8,12 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	signoff run signoff/sentil.toml
+# both configurations run even when the first fails
+signoff: deps layout
+	status=0; \
+	signoff run signoff/sentil.toml || status=1; \
+	signoff run signoff/sentil_core.toml || status=1; \
+	exit $$status
 
 # gm/ID, delay and Delta-Vth tables, committed with their generator
 tables: deps
@@ -22,6 +26,18 @@ plots: deps
 # results tables of the README and the datasheet, from the last sign-off run
 results:
 	$(PYTHON) doc/results.py --run "$(RUN)"
+
+# drawn blocks, written to build/gds
+layout: deps
+	$(PYTHON) layout/sentil_core.py --out build/gds/sentil_core.gds
+
+# shortest benches at the crossings of the specification's ranges, run outside CI
+crossings: deps layout
+	$(PYTHON) benches/crossings.py
+
+# reference and trimmed threshold with the kit's resistor TC, run outside CI
+silicon-tc: deps
+	$(PYTHON) benches/silicon_tc.py
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ Sentil datasheet
 Sentil is a brown-out and power-on-reset monitor for a 1.8 V SKY130 core. It holds rst_n low while
 VDD is below a trimmed falling threshold of 1.62 V and releases it once VDD is back above the
 threshold plus its hysteresis. It draws under 300 nA at 1.8 V. All figures here are from the
-schematic netlist in the sign-off run named in the table below. The layout is not drawn yet.
+sign-off run named in the table below, with the reference core (sentil_core) simulated from the
+extraction of its layout and the other blocks from their schematic netlists.
 
 Pins
 ----
@@ -28,18 +29,22 @@ monitor. The table is written by ``doc/results.py`` from the sign-off run it nam
 .. include:: results.rst
 
 The noise estimate comes from ``.noise`` at the comparator input, referred to the supply, and
-leaves out the comparator's own noise. The resistor temperature coefficient is not simulated,
-because ngspice drops it for res_xhigh_po. Its effect on the trimmed threshold is budgeted at
-7 mV at 70 C, and the run that estimates it with the kit's tc1 and tc2 is not built yet.
+leaves out the comparator's own noise and the thermal noise of the res_xhigh_po bodies, which
+ngspice's ``.noise`` does not see. The resistor temperature coefficient is not simulated in
+sign-off, because ngspice drops it for res_xhigh_po. ``make silicon-tc`` reruns the reference and
+the trimmed threshold with the kit's tc1 and tc2 written onto every resistor body (Resistor TC run,
+below).
 
 Operation
 ---------
 
 On a rising supply, rst_n is held low while any of four conditions holds: VDD is below the
-supply-low trip near 1.2 V, the reference core carries no current on its NMOS side, the start-up
-delay has not run out, or the comparator sees VDD below its rising threshold. The delay is
-charged from the core's bias current into a MIM capacitor, so it only starts once the core runs,
-and VREF has settled before the comparator is trusted. The release times in the table above
+supply-low trip near 1.25 V, the reference core carries no current, the start-up delay has not run
+out, or the comparator sees VDD below its rising threshold. The core's start-up circuit holds its
+node absent high with a small current mirrored from the vlow string, so a dead core is kicked and
+reported whatever the leakage, and the driver reads the same node. The delay is charged from the
+core's bias current into a MIM capacitor once the core runs, so VREF has settled before the
+comparator is trusted. The release times in the table above
 include it. Until the delay runs out the comparator is held in its low state, so a supply that
 stops inside the hysteresis band after power-up keeps reset asserted.
 
@@ -47,7 +52,9 @@ On a falling supply, the comparator asserts rst_n soon after the supply crosses 
 threshold (reset_delay in the table). A starved inverter of 2 to 5 us on the comparator path
 filters short kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). A brown-out below the
 supply-low trip empties the delay capacitor, and the next recovery runs the full start-up
-delay again.
+delay again. A core that loses its current while the supply stays up (an upset, or a glitch too
+short for the supply-low sense) raises absent, which asserts rst_n and kicks the core back
+(collapse_fall in the table).
 
 rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps at every
 corner. Below 0.7 V it is not judged.

@@ -33,8 +33,8 @@ First review
      - serious
      - Separate n1 and n2 in the tables (1.34 and 1.61 at tt). R1 is 10.8 MΩ, which keeps the
        resistor-TC shift of the threshold inside its 7 mV budget.
-     - ``make tables``. The silicon-TC run with tc1 and tc2 written onto the resistors is not
-       built yet.
+     - ``make tables``; ``make silicon-tc``, which reruns the reference and the trimmed
+       threshold with the kit's tc1 and tc2 written onto every resistor body.
    * - R3
      - Binary segments below vtap made the step non-uniform and the MSB carry large.
      - serious
@@ -119,8 +119,7 @@ Second review
      - The 7 mV resistor-TC allowance holds only for R1 near 10 MΩ, and no gating run sees it.
      - serious
      - R1 is 21 units, 10.8 MΩ, with V_R1 near 165 mV and I1 near 15 nA.
-     - The silicon-TC run, which must fail when the trimmed threshold leaves 1.5795 to 1.6605 V,
-       is not built yet and stands in ``signoff/pending``.
+     - ``make silicon-tc``, which fails when the trimmed threshold leaves 1.5795 to 1.6605 V.
 
 Review of the first landing
 ---------------------------
@@ -162,7 +161,7 @@ the crossings run (``make crossings``, table in ``doc/crossings.rst``).
        kick begins, so reset is asserted before the core is kicked back.
      - collapse_fall, a project row: the core is emptied for 5 us after release and the 1 V/ms
        fall follows. On the first landing's netlist rst_n is never asserted at tt, ss_cold or
-       ff_hot, so the row gets no figure.
+       ff_hot, so the row gets no figure. Crossings run, collapse at all 20 crossings.
    * - R14
      - The ramp bench gave a release figure for a part that released and asserted again.
      - minor
@@ -236,7 +235,7 @@ review.
      - The delay now starts only once the core runs (absent low), so it no longer has to cover
        the core's start-up, and the longer kick had pushed the release near 200 us.
      - ramp_10us_release
-   * - Global ``reltol=1e-4`` beside gear and ``vntol=1e-5``
-     - A fast start-up at tt, 0 C with one mismatch draw threw a res_xhigh_po body into its
-       negative-resistance region (Design failures, Benches).
+   * - Global ``reltol=1e-4 trtol=3`` beside gear and ``vntol=1e-5``
+     - A fast start-up at tt, 0 C and a switching edge at ff_hot, each with one mismatch draw,
+       threw a res_xhigh_po body into its negative-resistance region (Design failures, Benches).
      - vth_fall_trimmed

@@ -51,6 +51,22 @@ Long kick with the designed pull-up
    25 to 48 us from a dead core and at most 78 us after a 10 us ramp at the same crossings
    (dev decks).
 
+Start-up at 110 us on the drawn core
+   The first extraction of sentil_core settled in 110 us after a 10 us ramp at ss_cold, against
+   91 us for its schematic and 100 us allowed. The wiring puts about 14 fF on r1p and on absent,
+   and with the 4 × 4 um coupling capacitor absent reached the kick level late. After the kick
+   the core overshot, fell back to a few nanoamps and crawled up, since the EA's gm is small at
+   that current. A sweep on the extracted core at the crossings found the coupling capacitor the
+   strong lever. It is now 6 × 6 um, with the injection mirror at 1:21, and the drawn core settles
+   in 23 to 45 us at every crossing (dev decks on the extraction). A smaller compensation or VREF
+   capacitor made it worse, because the comparator's switching then kicks VREF out of its band.
+
+Intermediate start-up failures at the crossings
+   While the start-up repair was under way, a crossings run on an intermediate netlist showed the
+   core reaching 0.300 V at sf, 0 C and falling back to its zero-current state by 200 us, and the
+   ramp bench at the same crossing stopping with a timestep-too-small error in the rst_n load
+   buffer. Neither shows on the final netlist, where the crossings run is clean.
+
 Divider and comparator
 ----------------------
 
@@ -119,6 +135,27 @@ Release near 200 us after the start-up repair
    18 × 18 um, and rst_n now rises 104 to 148 us after the start of a 10 us ramp to 1.98 V at
    the crossings (dev decks).
 
+Layout
+------
+
+Met4 sheet over a MIM counted twice
+   A full met4 sheet over each capacitor's top plate made Magic add the met4-to-met3 overlap on
+   top of the MIM device, about 100 fF more between pbias and vdd. Each top plate is now reached
+   by one met4 bar with a row of via3, which leaves 31 fF.
+
+Kick coupled into nbias along the row
+   With the links between the channels at the far left, kick and absent ran the whole block width
+   beside nbias (21 fF) and each other (23 fF). Each link now sits beside its own devices.
+
+EA inputs side by side
+   The r1p and nbias tracks lay next to each other, 14 fF between the EA's inputs. The tracks are
+   reordered so r1p only has start-up tracks beside it, a vss shield runs between d1 and nbias,
+   and the pitch is 1 um, which costs nothing since the 30 um capacitor sets the height.
+
+Notch at the dummy gate pads
+   The dummy gate pads left a 0.09 um met1 notch beside their rail strap. They now join the rail
+   at full width.
+
 Benches
 -------
 
@@ -166,3 +203,11 @@ Resistor model running away at tt, 0 C
    the res_xhigh_po body as at ff, 0 C before, now set off by the faster start-up. The replay
    with ``reltol=1e-4`` is correct and costs about a third more transient time, so every run
    now adds it to gear and ``vntol=1e-5``.
+
+Resistor model running away at ff_hot, with reltol alone
+   The next whole sign-off run lost mismatch sample 4 at ff_hot in the trim and monitor benches.
+   At 103 us, in one time step, VREF jumped to 2.8 V and the supply rose by 13 mV, because the
+   inner nodes of the R0 string sat at ±10 MV, where the body's resistance is negative. Replays
+   of that run with the stop time moved eight ways ran away every time with the old settings and
+   never with ``trtol=3``, ``trtol=1``, ``reltol=1e-5`` or ``gmin=1e-11`` added. We took
+   ``trtol=3``, which tightens the step control where the trouble starts.
