@@ -95,4 +95,61 @@ No curvature amplifier, no R1 or R0 trim         the one-point divider trim remo
                                                  error, and the current budget has no room
 Compensation capacitor at the EA output          a Miller capacitor around M3 oscillated
 15 × 15 um capacitor on VREF                     halves the kick from comparator switching
+Start-up circuit and pull-up                     a 1:38 mirror of the vlow string current holds
+                                                 the kick node high with the core dead, so the
+                                                 core never waits on leakage to start
 ================================================ ===============================================
+
+Start-up and reset under faults
+-------------------------------
+
+The start-up circuit watches M1's current through three M1 units on the node absent, which a
+mirror of the vlow string current pulls up. The string current is set by resistors, so it is there
+before the core carries any current, at every corner and temperature. A dead core therefore raises
+absent, which kicks current into the M2 gate, and the driver reads the same node and holds rst_n
+asserted. Two rows of our own check this on the drawn core at every corner: dead_start starts the
+core from no current at a steady supply, and collapse_fall empties the core after release and
+then runs the 1 V/ms fall. Both figures are in the results table above.
+
+Resistor temperature coefficient
+--------------------------------
+
+ngspice drops the temperature coefficient of res_xhigh_po's body, so sign-off sees none.
+``make silicon-tc`` writes the kit's tc1 and tc2 onto every body and reruns the reference and the
+one-point trim at tt, ss_cold and ff_hot (doc/silicon_tc.rst, run of 2026-12-22, nominal devices,
+schematic netlists). With the TC, the trimmed threshold moves by 7.1 to 11.5 mV from 27 C to 70 C
+and by −1.8 to −4.3 mV from 27 C to 0 C, against −3.2 to +3.3 mV without it, and stays within 1.6056
+to 1.6362 V, inside the specification's 1.5795 to 1.6605 V. The drift at 70 C is above the 7 mV
+budgeted for it at tt and ff_hot. I1 with the TC reaches 20.7 nA at ff_hot, 70 C, outside the
+start-up bench's ±30% window, so that bench gives no settling time there.
+
+Layout
+------
+
+.. figure:: sentil_core_layout.png
+
+   sentil_core as drawn by ``layout/sentil_core.py``, 237 × 30.6 um. The pair row (M1, M2, MA1,
+   MA2) is at the bottom and the mirror row (M3, M4, M5, MA3, MA4) at the top, both in common
+   centroid with dummies at both ends, with the start-up devices at their right ends and the
+   three MIM capacitors right of the rows (``python3 layout/plot_layout.py``).
+
+The core is clean in Magic's and KLayout's DRC, matches its schematic in netgen LVS, and every row
+of the whole monitor simulates its extraction. The other blocks are not drawn yet and are
+simulated from their schematics with estimated wire loads.
+
+Corners beyond sign-off
+-----------------------
+
+``make crossings`` runs the shortest benches once at the 20 crossings of the five process corners,
+0 and 70 C, 1.55 and 1.98 V, with resistors and capacitors high against ff and low against ss
+(doc/crossings.rst). In its run of 2026-12-22 every figure met its row's limit: the start-up
+after a 10 us ramp took at most 45 us, the start from a dead core at most 55 us, the release after
+a 10 us ramp at most 139 us, the phase margin was at least 54 degrees, and the supply-low trip lay
+between 1.005 and 1.441 V, close to both ends of its 1.0 to 1.45 V window.
+
+What is not simulated
+---------------------
+
+rst_n below 0.7 V is not judged. The resistor TC is only in ``make silicon-tc``. The noise is an
+estimate from ``.noise`` without the comparator and without the resistor bodies' thermal noise.
+The trim yield over many mismatch draws and the model of threshold error are not built yet.

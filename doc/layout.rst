@@ -11,7 +11,7 @@ error amplifier and start-up circuit. A short gdstk script,
 
 .. image:: sentil_core_layout.png
 
-The block is 241 um wide and 31 um high (7,255 um²). From the bottom up we have
+The block is 237 um wide and 30.6 um high (7,255 um²). From the bottom up we have
 the substrate tie under the vss rail, the pair row of nfets, two channels of
 met2 tracks, the mirror row of pfets in one n-well, and the well tie under the
 vdd rail. The start-up devices sit at the right end of both rows, and the three
@@ -130,8 +130,9 @@ check.
 | DRC                      | no violation in Magic's full rules or in the kit's KLayout    |
 |                          | deck                                                          |
 +--------------------------+---------------------------------------------------------------+
-| LVS                      | 34 devices and 10 ports match the schematic, which carries no |
-|                          | estimated wire loads now that the block is drawn              |
+| LVS                      | 27 devices (after parallel units are merged), 12 nets and 10  |
+|                          | ports match the schematic, which carries no estimated wire    |
+|                          | loads now that the block is drawn                             |
 +--------------------------+---------------------------------------------------------------+
 | Extraction               | capacitance only, no resistance                               |
 +--------------------------+---------------------------------------------------------------+
