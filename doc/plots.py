@@ -64,7 +64,7 @@ def threshold_plot():
     axis.axhline(1.62, color="gray", linewidth=0.8)
     axis.set_xticks(range(len(labels)), labels)
     axis.set_ylabel("falling threshold (V)")
-    axis.set_title("Trimmed falling threshold, 10 mismatch samples each, schematic")
+    axis.set_title("Trimmed falling threshold, 10 mismatch samples each, extracted core")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "threshold_trimmed.png", metadata=metadata(source))

@@ -94,7 +94,8 @@ and count no edge.
 Results
 -------
 
-From the sign-off run of 2026-12-22 (``make signoff``), schematic netlist, nominal parts:
+From the sign-off run of 2026-12-22 (``make signoff``), with the extracted core and the other
+blocks from their schematics, nominal parts:
 
 .. list-table::
    :header-rows: 1
@@ -107,23 +108,24 @@ From the sign-off run of 2026-12-22 (``make signoff``), schematic netlist, nomin
      - Steps seen
    * - tt, 27 C
      - 14
-     - 1.63062 V
-     - 1.63064 V
-     - 51.3 mV
-     - 21.25 to 21.29 mV
+     - 1.63037 V
+     - 1.63038 V
+     - 51.6 mV
+     - 21.15 to 21.23 mV
    * - ss_cold, 0 C
      - 12
-     - 1.62875 V
-     - 1.63164 V
-     - 51.2 mV
-     - 20.6 mV
+     - 1.62868 V
+     - 1.63157 V
+     - 51.4 mV
+     - 20.59 to 20.62 mV
    * - ff_hot, 70 C
      - 17
-     - 1.60963 V
-     - 1.61274 V
-     - 52.3 mV
-     - 21.95 mV
+     - 1.60954 V
+     - 1.61279 V
+     - 52.4 mV
+     - 21.73 mV
 
 With 10 mismatch samples per corner at 0 and 70 C the trimmed falling threshold
-spans 1.6068 to 1.6331 V. ngspice drops the temperature coefficient of
-res_xhigh_po, so these runs don't show the drift that silicon will add.
+spans 1.6075 to 1.6339 V. ngspice drops the temperature coefficient of
+res_xhigh_po, so these runs don't show the drift that silicon will add. The
+resistor TC run (``make silicon-tc``) estimates it.
