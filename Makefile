@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: deps test signoff tables plots results clean layout crossings silicon-tc
+.PHONY: deps test signoff tables plots results clean layout crossings silicon-tc iq-supply trim-yield
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,6 +38,15 @@ crossings: deps layout
 # reference and trimmed threshold with the kit's resistor TC, run outside CI
 silicon-tc: deps
 	$(PYTHON) benches/silicon_tc.py
+
+# supply current against VDD at three corners, run outside CI
+iq-supply: deps layout
+	$(PYTHON) benches/iq_supply.py
+
+# trim yield and trim codes over 10,000 draws through the model, from the last sign-off run's
+# model parameters, run outside CI
+trim-yield: deps
+	$(PYTHON) benches/trim_yield.py
 
 clean:
 	rm -rf build

@@ -1,11 +1,37 @@
 Sentil datasheet
 ================
 
-Sentil is a brown-out and power-on-reset monitor for a 1.8 V SKY130 core. It holds rst_n low while
-VDD is below a trimmed falling threshold of 1.62 V and releases it once VDD is back above the
-threshold plus its hysteresis. It draws under 300 nA at 1.8 V. All figures here are from the
-sign-off run named in the table below, with the reference core (sentil_core) simulated from the
-extraction of its layout and the other blocks from their schematic netlists.
+Sentil is a brown-out and power-on-reset monitor for the 1.8 V core of a SKY130 microcontroller.
+It holds rst_n low while VDD is below a trimmed falling threshold of 1.62 V and releases it once
+VDD is back above the threshold plus 30 to 80 mV of hysteresis. It draws about 260 nA at 1.8 V.
+A ΔVth CMOS reference is compared with a trimmed tap of an 18 MΩ supply divider, and a reset
+driver lets the comparator release reset only once the supply is high enough to trust it, the
+reference carries current and has had time to settle.
+
+Block diagram
+-------------
+
+::
+
+   vdd ──┬─────────────────┬──────────────────────┬────────────────┬──────────────
+         │                 │                      │                │
+   ┌─────┴──────────┐ ┌────┴───────────────┐ ┌────┴───────────┐ ┌──┴─────────────┐
+   │ sentil_divider │ │ sentil_core        │ │ sentil_        │ │ sentil_driver  │
+   │ trimmed string │ │ ΔVth pair, mirror, │ │ comparator     │ │ supply-low,    │
+   │ and vlow string│ │ EA, start-up       │ │ with hysteresis│ │ bias present,  │
+   └─┬───────┬──────┘ └─┬──────────────┬───┘ └─┬──────┬───┬──┘ │ start delay,   │
+     │vtap   │vlow      │r1p r1n vref  │pbias   │inp   │inn│out │ deglitch       │
+     │       │        ┌─┴────────────┐ │nbias   │      │   │    └┬──────┬──────┬─┘
+     │       │        │ sentil_refres│ │        │      │   └─cmp─┘      │      └─► rst_n
+     │       │        │ R1, R0       │ │        │      │                │
+     │       │        └──────────────┘ │        │      └── vref         │
+     └───────┼──────── inp ────────────┼────────┘                       │
+             └──────── vlow ───────────┴──── pbias, nbias, absent ──────┘
+
+   trim0..trim4 ──► sentil_divider
+
+sentil_core is drawn and simulated from the extraction of its layout; the other blocks are
+simulated from their schematics with estimated wire loads.
 
 Pins
 ----
@@ -24,16 +50,16 @@ Electrical characteristics
 
 Over tt (1.8 V, 27 C), ss_cold (ss, 1.55 V, 0 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 70 C, low), with 10 mismatch samples per corner for the threshold and 5 for the whole
-monitor. The table is written by ``doc/results.py`` from the sign-off run it names.
+monitor. The table is written by ``doc/results.py`` from the sign-off run it names, and its
+column "Simulated on" says whether a figure comes from the extracted core, the schematic or the
+model. signoff labels every whole-monitor row "on the schematic", because the blocks other than
+sentil_core are schematic.
 
 .. include:: results.rst
 
-The noise estimate comes from ``.noise`` at the comparator input, referred to the supply, and
-leaves out the comparator's own noise and the thermal noise of the res_xhigh_po bodies, which
-ngspice's ``.noise`` does not see. The resistor temperature coefficient is not simulated in
-sign-off, because ngspice drops it for res_xhigh_po. ``make silicon-tc`` reruns the reference and
-the trimmed threshold with the kit's tc1 and tc2 written onto every resistor body (Resistor TC run,
-below).
+Beside the rows, the same run gives these figures. The model and noise figures are estimates.
+
+.. include:: figures.rst
 
 Operation
 ---------
@@ -44,17 +70,15 @@ out, or the comparator sees VDD below its rising threshold. The core's start-up 
 node absent high with a small current mirrored from the vlow string, so a dead core is kicked and
 reported whatever the leakage, and the driver reads the same node. The delay is charged from the
 core's bias current into a MIM capacitor once the core runs, so VREF has settled before the
-comparator is trusted. The release times in the table above
-include it. Until the delay runs out the comparator is held in its low state, so a supply that
-stops inside the hysteresis band after power-up keeps reset asserted.
+comparator is trusted. Until the delay runs out the comparator is held in its low state, so a
+supply that stops inside the hysteresis band after power-up keeps reset asserted.
 
 On a falling supply, the comparator asserts rst_n soon after the supply crosses the falling
-threshold (reset_delay in the table). A starved inverter of 2 to 5 us on the comparator path
-filters short kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). A brown-out below the
-supply-low trip empties the delay capacitor, and the next recovery runs the full start-up
-delay again. A core that loses its current while the supply stays up (an upset, or a glitch too
-short for the supply-low sense) raises absent, which asserts rst_n and kicks the core back
-(collapse_fall in the table).
+threshold (reset_delay). A starved inverter of 2 to 5 us on the comparator path filters short
+kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). A brown-out below
+the supply-low trip empties the delay capacitor, and the next recovery runs the full start-up
+delay again. A core that loses its current while the supply stays up raises absent, which asserts
+rst_n and kicks the core back (collapse_fall).
 
 rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps at every
 corner. Below 0.7 V it is not judged.
@@ -62,43 +86,117 @@ corner. Below 0.7 V it is not judged.
 .. figure:: monitor_tt.png
 
    Cold power-up and brown-outs to 1.4, 1.0 and 0.5 V at tt after the 27 C trim (monitor bench,
-   sign-off run of 2026-12-22; ``make plots``).
+   sign-off run of 2026-12-23; ``make plots``).
 
-Trimming
---------
+.. figure:: iq_supply.png
 
-The part is trimmed once, at 27 C, to the code whose falling threshold lies nearest 1.62 V. A pin
-tied high shorts its segment of the divider, so the threshold falls by about 21 mV per code. The procedure and the threshold measurement are in
-doc/trim.rst.
+   Supply current against VDD after a cold power-up at each level, code 16, extracted core
+   (``make iq-supply``, run of 2026-12-23; table in doc/iq_supply.rst). The step near the
+   threshold is the comparator's second stage and output coming on at release.
 
-.. figure:: threshold_trimmed.png
-
-   Trimmed falling threshold at 0 and 70 C, 10 mismatch samples per corner (trim bench, sign-off
-   run of 2026-12-22; ``make plots``). The dashed lines are the specification's limits.
-
-Reference
----------
+Reference as carried to SKY130
+------------------------------
 
 The reference is the bandgap-like ΔVth topology of *Design of CMOS voltage references based on
 the threshold-voltage difference* (in translation), Chapter 3, with its four-transistor error
 amplifier. We changed it as follows.
 
-================================================ ===============================================
-Change                                           Reason
-================================================ ===============================================
-nfet_01v8_lvt (M1) and nfet_01v8 (M2) in place   SKY130 has no high-threshold nfet
-of a normal and a high-threshold NMOS
-Separate n1 and n2 in the V_R1 equation          their slope factors differ (1.34 and 1.61 at tt)
-M1 at VGS1 above 7 VT, 1−exp term kept           the term stays under 0.03 mV at every corner
-Current density ratio 5.25 (k = 1.5, W1/W2 7/2)  VREF of the closed loop is flattest there
-No curvature amplifier, no R1 or R0 trim         the one-point divider trim removes the static
-                                                 error, and the current budget has no room
-Compensation capacitor at the EA output          a Miller capacitor around M3 oscillated
-15 × 15 um capacitor on VREF                     halves the kick from comparator switching
-Start-up circuit and pull-up                     a 1:38 mirror of the vlow string current holds
-                                                 the kick node high with the core dead, so the
-                                                 core never waits on leakage to start
-================================================ ===============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Reason
+   * - nfet_01v8_lvt (M1) and nfet_01v8 (M2) in place of a normal and a high-threshold NMOS
+     - SKY130 has no high-threshold nfet, and this pair gives the threshold difference
+   * - Separate n1 and n2 in the V_R1 equation
+     - the slope factors differ; the model fits n1 = 1.33 and n2 = 1.60 at tt, 27 C from the
+       pair's own runs, so (n2 − n1)·VT·ln(I1) stays in VREF and R1 enters it
+   * - M1's 1−exp(−VGS1/VT) factor kept, M1 biased above 7 VT
+     - the term raises VGS1 and enters V_R1 with a negative value; at VGS1 near 11 VT it is
+       under 0.03 mV at every corner, so no R1 trim is needed to cancel it
+   * - Current density ratio 5.25 (k = 1.5, seven M1 units against two M2 units)
+     - VREF of the closed loop is flattest there
+   * - No curvature amplifier (EA2 and M6)
+     - the residual drift fits the threshold budget, and the current budget has no room
+   * - A five-bit divider trim in place of the R1 and R0 trims
+     - one trim at 27 C sets the threshold, which is what the product needs; it also takes out
+       the comparator's offset and the divider's ratio error
+   * - Compensation capacitor at the EA output
+     - a Miller capacitor around M3 oscillated
+   * - 15 × 15 um capacitor on VREF
+     - halves the kick from comparator switching
+   * - Start-up circuit with a designed pull-up
+     - a 1:38 mirror of the vlow string current holds the kick node high with the core dead, so
+       the core never waits on leakage to start
+
+Trim procedure
+--------------
+
+Each part is trimmed once, at 27 C, to the code whose falling threshold lies nearest 1.62 V. A
+trim pin tied high shorts its segment of the divider's upper leg, so the threshold falls by about
+21 mV per code, from about 1.95 V at code 0 to about 1.27 V at code 31 at tt.
+
+On the tester:
+
+1. Hold the part at 27 ± 1 C with the trim pins driven to code 16. Power it up to 1.8 V and wait
+   at least 420 us, until rst_n is released.
+2. Lower VDD at 1 V/ms to about 25 mV above the expected threshold, then at 40 mV/ms or slower
+   until rst_n falls below 30% of VDD. The supply at that moment is the falling threshold at that
+   code. At 40 mV/ms the comparator and deglitch delay cost under 1 mV.
+3. Estimate the code as 16 + (V16 − 1.62 V) / 21.4 mV, rounded, and measure there. Step one code
+   at a time towards 1.62 V until two neighbouring codes bracket it, and take the nearer one; a
+   tie goes to the higher threshold. A part takes about three measurements.
+4. Program the code: each pin whose bit is 1 is tied or fused to vdd, each 0 to vss. The pins have
+   no decoder and no latch, so the fuses must hold their level from the first microvolt of a
+   power-up.
+5. Optionally measure once more at the chosen code.
+
+This is the search the trim bench runs on transistors (``sentil.trim.search``, doc/trim.rst), and
+the one the model runs over 10,000 mismatch draws per corner (``make trim-yield``, doc/trim_yield.rst,
+run of 2026-12-23). In that record every one of the 30,000 draws met 1.5795 to 1.6605 V at 0 and
+70 C after the trim at 27 C; the trimmed thresholds spanned 1.5977 to 1.6417 V. Codes 0 to 25 were
+chosen, centred near 14 at tt, 13 at ss_cold and 17 at ff_hot. One draw at ss_cold found 1.62 V
+above its code-0 threshold, and that end code still landed inside the limits.
+
+.. figure:: trim_yield.png
+
+   Trimmed falling threshold at 0 and 70 C over 10,000 draws per corner (model, ``make
+   trim-yield``, run of 2026-12-23). The dashed lines are the specification's limits.
+
+.. figure:: trim_codes.png
+
+   Trim codes chosen at 27 C over the same draws.
+
+.. figure:: threshold_temperature.png
+
+   Trimmed falling threshold against temperature: the nominal part at each corner, and the band
+   that holds 99% of the draws (model, same run).
+
+.. figure:: threshold_trimmed.png
+
+   Trimmed falling threshold at 0 and 70 C on transistors, 10 mismatch samples per corner (trim
+   bench, sign-off run of 2026-12-23; ``make plots``).
+
+Threshold model
+---------------
+
+``sentil/model.py`` computes the falling threshold from the design equations,
+VDD_fall = (VREF + Vos − Vh/2)·(R_top(code) + R_bot)/R_bot, with VREF from the ΔVth equation. Its
+parameters come from short runs of the blocks at each corner and at 0, 27 and 70 C, and its
+mismatch spreads from eight fixed-seed samples of the same runs (doc/model.rst). The model bench
+compares it with the whole monitor on transistors at the trim code and four codes either side;
+model_agreement in the table above is the largest distance.
+
+Noise
+-----
+
+The threshold noise is an estimate from ``.noise`` at the falling trip, referred to the supply
+(doc/noise.rst). ngspice's ``.noise`` sees no thermal noise in the kit's res_xhigh_po body, so the
+noise bench runs on a copy in which every poly resistor is a linear resistor of its
+operating-point value, and it holds the comparator's steering gates so that its first stage is a
+linear amplifier at the trip. The core's devices give most of the noise, then R1 and R0, the
+comparator and the divider.
 
 Start-up and reset under faults
 -------------------------------
@@ -109,7 +207,7 @@ before the core carries any current, at every corner and temperature. A dead cor
 absent, which kicks current into the M2 gate, and the driver reads the same node and holds rst_n
 asserted. Two rows of our own check this on the drawn core at every corner: dead_start starts the
 core from no current at a steady supply, and collapse_fall empties the core after release and
-then runs the 1 V/ms fall. Both figures are in the results table above.
+then runs the 1 V/ms fall.
 
 Resistor temperature coefficient
 --------------------------------
@@ -147,9 +245,20 @@ after a 10 us ramp took at most 45 us, the start from a dead core at most 55 us,
 a 10 us ramp at most 139 us, the phase margin was at least 54 degrees, and the supply-low trip lay
 between 1.005 and 1.441 V, close to both ends of its 1.0 to 1.45 V window.
 
-What is not simulated
----------------------
+What is not simulated or only estimated
+---------------------------------------
 
-rst_n below 0.7 V is not judged. The resistor TC is only in ``make silicon-tc``. The noise is an
-estimate from ``.noise`` without the comparator and without the resistor bodies' thermal noise.
-The trim yield over many mismatch draws and the model of threshold error are not built yet.
+- rst_n below 0.7 V is not judged.
+- The resistor TC is only in ``make silicon-tc``, on the schematic with nominal devices.
+- The noise is an estimate from ``.noise`` at one operating point, at code 16, with nominal
+  devices, no 1/f noise in the poly resistors and no periodic or large-signal noise.
+- The trim yield and code distribution come from the model, whose mismatch spreads rest on eight
+  samples per corner. Its draws give an untrimmed VREF spread of 9.8 mV at 27 C against 13.3 mV
+  over the core's own eight samples, so the untrimmed spread and the code distribution are likely
+  narrower than silicon's; the trimmed yield depends on the temperature drift per draw, not on the
+  untrimmed spread, as long as the codes stay in range.
+- Only sentil_core is drawn. The divider, comparator and driver are simulated from their
+  schematics with estimated wire loads, and the whole monitor has no layout.
+- The driver draws 13 to 23 nA at ff_hot while the supply sits between 1.1 V and the threshold,
+  against about 9 nA once released (doc/iq_supply.rst). It is inside the budget and is not
+  further explained here.

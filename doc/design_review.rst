@@ -26,8 +26,9 @@ First review
      - Sign corrected, so V_R1 carries +n1·VT·ln(1−exp(−VGS1/VT)), which is negative. M1 is
        seven lvt units at about 2.2 nA each, so VGS1 is 11.1 VT at tt, 27 C and 7.5 VT at ff,
        70 C, and the term stays under 0.03 mV.
-     - ``make tables`` prints VGS1/VT and the term at each corner; vth_fall_trimmed. The model
-       and model_agreement are not built yet.
+     - ``make tables`` prints VGS1/VT and the term at each corner; vth_fall_trimmed; the model
+       keeps the term with its sign, and a known-answer test of ``sentil/model.py`` fails on a
+       flipped sign or a lost factor; model_agreement.
    * - R2
      - n1 and n2 differ, so R1's value and its silicon TC (dropped by ngspice) reach VREF.
      - serious
@@ -182,6 +183,18 @@ the crossings run (``make crossings``, table in ``doc/crossings.rst``).
        its spread over the crossings nearly fills the window: 1.005 to 1.441 V in the crossings
        run of 2026-12-22.
      - supply_low_trip; crossings run, trip at both end codes at all 20 crossings
+   * - R17
+     - ngspice's ``.noise`` sees no thermal noise from the body of res_xhigh_po, which the kit
+       writes as a behavioural resistor, so threshold_noise left out R1, R0 and the divider. It
+       also left out the comparator, whose operating point at 1.62 V is not at its trip.
+     - serious for that row
+     - The noise bench is now a command bench. It holds the comparator's steering gates at
+       their levels just before the falling trip, finds the supply where the first stage's gain
+       peaks, and runs ``.noise`` on a copy in which every res_xhigh_po instance is a linear
+       resistor of its operating-point value. The figure is the whole supply-referred estimate,
+       printed with its split by block (doc/noise.rst).
+     - threshold_noise, which now reads R1 and R0 at about 0.47 mV and the comparator at about
+       0.32 mV of a 1.19 to 1.24 mV total
 
 Changes to the plan
 -------------------
@@ -236,6 +249,12 @@ review.
      - The delay now starts only once the core runs (absent low), so it no longer has to cover
        the core's start-up, and the longer kick had pushed the release near 200 us.
      - ramp_10us_release
+   * - Threshold model in Python with its own bench, and a project row on its untrimmed
+       threshold at code 16
+     - The specification asks for a model whose parameters come from block runs at each corner.
+       The row keeps the nominal part inside the middle of the trim range, so a slip in the
+       divider or the reference shows before it eats the room left for mismatch.
+     - model_agreement, untrimmed_centre
    * - Global ``reltol=1e-4 trtol=3`` beside gear and ``vntol=1e-5``
      - A fast start-up at tt, 0 C and a switching edge at ff_hot, each with one mismatch draw,
        threw a res_xhigh_po body into its negative-resistance region (Design failures, Benches).

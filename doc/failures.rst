@@ -211,3 +211,42 @@ Resistor model running away at ff_hot, with reltol alone
    of that run with the stop time moved eight ways ran away every time with the old settings and
    never with ``trtol=3``, ``trtol=1``, ``reltol=1e-5`` or ``gmin=1e-11`` added. We took
    ``trtol=3``, which tightens the step control where the trouble starts.
+
+Model and noise
+---------------
+
+Model compared at code 31 read the supply-low trip
+   The first model bench compared the model with the whole monitor at the trim code and at code
+   31. At ss_cold the code-31 threshold (1.24 V) lies under the driver's supply-low trip, so rst_n
+   asserted at 1.407 V on the supply-low sense, and the bench read 167 mV of disagreement that
+   the comparator path had nothing to do with. The bench now compares at the trim code and four
+   codes either side, which keeps every threshold between the supply-low trip and the 1.8 V the
+   threshold runs power up to.
+
+Mismatch spread halved without HSPICE compatibility
+   The block decks first ran ngspice without ``ngbehavior=hsa``. Their mismatch samples then gave
+   a VREF spread of 6.8 mV at tt and 27 C against 13.2 mV with it, and the nominal VREF at
+   ss_cold moved by 70 uV. Sign-off and the trim benches run with it, so every block deck now gets
+   a ``.spiceinit`` with the session's start-up commands.
+
+Mirror ratios drawn apart
+   The model first drew k and m independently, though both are measured against the same M3
+   units and moved together in the samples (correlation 0.84). Sources measured on shared devices
+   are now drawn together: k with m, and the comparator's offset with its hysteresis.
+
+A mismatch sample at the edge of the VREF window
+   One mismatch sample at ff_hot and 0 C sat at +10.1% of the designed VREF with every other check
+   of the reference block met. The block runs keep the 10% window for nominal devices and allow
+   15% for samples, so that a real part is not thrown out as a dead core.
+
+Per-device noise lost to a save list
+   With a ``.save`` list in the noise deck, ngspice's ``.noise`` dropped the per-device vectors,
+   and with some lists failed with "no data saved for Noise analysis". It also only writes them
+   when given a points-per-summary argument. The noise deck now keeps the default save and passes
+   1 as that argument; only the sweep decks save their two nodes.
+
+DC sweep of the monitor falling off its branch
+   A DC sweep of the monitor as drawn dropped to the comparator's low state near 1.636 V at tt,
+   above the real trip, because a hysteretic comparator has two DC solutions there. The noise
+   bench sweeps a copy with the steering gates held at their levels from just before the falling
+   trip, where the first stage is a linear amplifier.

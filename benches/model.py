@@ -1,0 +1,93 @@
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sentil import bench, blocks, model  # noqa: E402
+from sentil.session import SimulationError  # noqa: E402
+
+# Codes compared besides the trim code, chosen so every threshold stays between the supply-low
+# trip (at most 1.45 V) and the 1.8 V that the threshold runs power up to.
+CODE_STEPS = (-4, 4)
+SPREAD = 0.025
+MID_CODE = 16
+YIELD_DRAWS = 2000
+YIELD_SEED = 1
+
+
+def corner_of(environ=None):
+    """The run's corner name. The block runs set their own supplies, so SIGNOFF_VDD is only checked."""
+    environ = os.environ if environ is None else environ
+    corner = environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("missing environment: SIGNOFF_CORNER")
+    try:
+        float(environ.get("SIGNOFF_VDD", ""))
+    except ValueError as error:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from error
+    return corner
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def compared_codes(code):
+    return sorted({code} | {min(max(code + step, 0), model.CODES - 1) for step in CODE_STEPS})
+
+
+def compare(environment, data):
+    """Model against the whole monitor on transistors, at the model's trim code and four codes either side."""
+    nominal = model.Model.from_parameters(data)
+    result = nominal.trim()
+    predicted, measured = {}, {}
+    with bench.Part(environment, "monitor") as part:
+        meter = bench.ThresholdMeter(part, environment.temperature)
+        for code in compared_codes(result.code):
+            predicted[code] = nominal.falling_threshold(code, environment.temperature)
+            measured[code], _ = meter.measure(code, expected=predicted[code], spread=SPREAD)
+            log(f"code {code}: model {predicted[code]:.5f} V, transistors {measured[code]:.5f} V")
+
+    errors = {code: abs(predicted[code] - measured[code]) for code in predicted}
+    bench.report("vth_fall_error_mv", max(errors.values()) * 1e3, 4)
+    bench.report("code", result.code)
+    bench.report("vth_fall_model_v", predicted[result.code])
+    bench.report("vth_fall_monitor_v", measured[result.code])
+    return nominal
+
+
+def summarize(data, nominal):
+    """The model's own figures: untrimmed threshold, equation residual and a short trim yield."""
+    bench.report("vth_fall_mid_v", nominal.falling_threshold(MID_CODE, 27))
+    residual = max(abs(point.reference.residual) for point in nominal.points.values())
+    bench.report("vref_residual_mv", residual * 1e3, 4)
+
+    spreads = model.Mismatch.from_parameters(data, nominal)
+    outcomes = [model.trim_outcome(nominal.perturbed(draw), index)
+                for index, draw in enumerate(spreads.draws(YIELD_DRAWS, YIELD_SEED))]
+    passed = sum(outcome.passed() for outcome in outcomes)
+    bench.report("trim_yield_pct", 100.0 * passed / len(outcomes), 5)
+    _, outside = model.code_counts(outcomes)
+    bench.report("trim_out_of_range", outside)
+
+
+def run(environment):
+    corner = corner_of()
+    started = time.monotonic()
+    data = blocks.simulate(environment.folder / "blocks", environment.header, environment.netlist, corner,
+                           progress=lambda label: log(f"blocks, {label}: {time.monotonic() - started:.0f} s"))
+    path = environment.folder / "parameters.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    log(f"parameters written to {path}")
+
+    nominal = compare(environment, data)
+    summarize(data, nominal)
+    log(f"whole bench: {time.monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(run))
