@@ -147,11 +147,14 @@ def probe(nodes, instance):
 
 # Decks
 
+def supply_lines(level):
+    return ["* supply through its source resistance",
+            f"vsupply supply 0 {level}",
+            f"rsupply supply vdd {SUPPLY_RESISTANCE:g}"]
+
+
 def reference_deck(includes, nodes):
-    body = ["* supply through its source resistance",
-            f"vsupply supply 0 {SUPPLY:g}",
-            f"rsupply supply vdd {SUPPLY_RESISTANCE:g}",
-            "",
+    body = supply_lines(f"{SUPPLY:g}") + ["",
             "* core and resistors as in the top level, ammeters in series with R1 and R0",
             "xcore vdd 0 r1p r1n vref pbias pbias nbias startbias absent sentil_core",
             "xrefres r1p_r1 r1n vref_r0 0 sentil_refres",
@@ -178,10 +181,7 @@ def reference_deck(includes, nodes):
 
 
 def mirror_deck(includes, reference):
-    body = ["* supply through its source resistance",
-            f"vsupply supply 0 {SUPPLY:g}",
-            f"rsupply supply vdd {SUPPLY_RESISTANCE:g}",
-            "",
+    body = supply_lines(f"{SUPPLY:g}") + ["",
             "* gates at the reference's pbias, drains held by ammeters",
             "vgate gate_source 0 0",
             f"rgate gate_source gate {GATE_RESISTANCE:g}"]
@@ -276,10 +276,7 @@ def divider_deck(includes, nodes):
 
 
 def comparator_body(supply, inp):
-    body = ["* supply through its source resistance",
-            f"vsupply supply 0 {supply}",
-            f"rsupply supply vdd {SUPPLY_RESISTANCE:g}",
-            "",
+    body = supply_lines(supply) + ["",
             "* comparator on its own core, as in the top level",
             "xcore vdd 0 r1p r1n vref pbias pbias nbias startbias absent sentil_core",
             "xrefres r1p r1n vref 0 sentil_refres",

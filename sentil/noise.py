@@ -75,6 +75,19 @@ def words_of(statement):
     return statement.split(";", 1)[0].split()
 
 
+def walk(found):
+    """Statements with their words, first word and the subcircuit they stand in."""
+    inside = None
+    for index, count, statement in found:
+        words = words_of(statement)
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1].lower()
+        yield index, count, words, head, inside
+        if head == ".ends":
+            inside = None
+
+
 def split_instance(words):
     """Nodes, subcircuit and parameters of an X line."""
     params = {}
@@ -188,15 +201,8 @@ def kit_resistor(cell, words):
 def kit_resistors(text):
     """Every res_xhigh_po instance of a netlist, as kit_resistor gives it."""
     found = []
-    inside = None
-    for _, _, statement in statements(text)[1]:
-        words = words_of(statement)
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            inside = words[1].lower()
-        elif head == ".ends":
-            inside = None
-        elif head.startswith("x") and split_instance(words)[1].lower() == KIT_RESISTOR:
+    for _, _, words, head, inside in walk(statements(text)[1]):
+        if head.startswith("x") and split_instance(words)[1].lower() == KIT_RESISTOR:
             found.append(kit_resistor(inside, words))
     return found
 
@@ -222,14 +228,7 @@ def linearize(text, values):
     wanted = {(cell.lower(), name.lower()): ohms for (cell, name), ohms in values.items()}
     used = set()
     out = []
-    inside = None
-    for index, count, statement in found:
-        words = words_of(statement)
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            inside = words[1].lower()
-        elif head == ".ends":
-            inside = None
+    for index, count, words, head, inside in walk(found):
         if head.startswith("x") and split_instance(words)[1].lower() == KIT_RESISTOR:
             cell, name, _, _, _, width, length = kit_resistor(inside, words)
             nodes = split_instance(words)[0]
@@ -256,13 +255,8 @@ def hold_steering(text, levels):
     """
     lines, found = statements(text)
     out = []
-    inside = None
     held = set()
-    for index, count, statement in found:
-        words = words_of(statement)
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            inside = words[1].lower()
+    for index, count, words, head, inside in walk(found):
         if inside == COMPARATOR and head == ".ends":
             out.append("* steering gates held at their levels above the falling trip")
             for instance, gate, rail in STEERING:
@@ -281,8 +275,6 @@ def hold_steering(text, levels):
                 out.append(" ".join([words[0], words[1], f"held_{gate}"] + words[3:]))
                 held.add(head)
                 continue
-        if head == ".ends":
-            inside = None
         out += lines[index:index + count]
     missing = sorted({instance for instance, _, _ in STEERING} - held)
     if missing:
