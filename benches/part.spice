@@ -1,6 +1,14 @@
 * Sentil in its application: trim pins, rst_n load
 
 .include $ROOT/netlist/sentil.spice
+
+* Every block's schematic, for a configuration that lists only some of them. signoff drops the
+* copies of the blocks it supplies, drawn or not.
+.include $ROOT/netlist/sentil_core.spice
+.include $ROOT/netlist/sentil_refres.spice
+.include $ROOT/netlist/sentil_divider.spice
+.include $ROOT/netlist/sentil_comparator.spice
+.include $ROOT/netlist/sentil_driver.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * trim pins at code 16, each through its fuse resistance

@@ -9,6 +9,7 @@ from .waveform import crossing, read_wrdata, released_at
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "netlist" / "sentil.spice"
+BLOCKS = ("sentil_core", "sentil_refres", "sentil_divider", "sentil_comparator", "sentil_driver")
 
 SUPPLY_CORNERS = 24
 SIGNALS = ("v(vdd)", "v(rst_n)")
@@ -63,6 +64,11 @@ class Environment:
                    temperature=temperature)
 
 
+def schematics_missing(netlist):
+    """Schematics of the blocks that the run's netlist leaves out, which the top level instantiates."""
+    return [ROOT / "netlist" / f"{block}.spice" for block in BLOCKS if not deck.defines_subckt(netlist, block)]
+
+
 def check_path(path):
     if not path.is_file():
         raise SimulationError(f"{path} does not exist")
@@ -86,6 +92,7 @@ class Part:
         self.runs = 0
 
         includes = [check_path(path) for path in (environment.header, environment.netlist, TOP_LEVEL)]
+        includes += [check_path(path) for path in schematics_missing(environment.netlist)]
         if not deck.defines_subckt(environment.netlist, deck.BUFFER_CELL):
             includes.append(check_path(Path(deck.write_buffer_cell(str(self.folder)))))
         deck_path = self.folder / f"{name}.cir"
