@@ -8,7 +8,7 @@ xcore vdd_core vss r1p r1n vref pbias pbias nbias startbias absent sentil_core
 xrefres r1p r1n vref vss sentil_refres
 xdivider vdd_divider vss trim0 trim1 trim2 trim3 trim4 vtap vlow startbias sentil_divider
 xcomparator vdd_comparator vss vtap vref pbias hold cmp sentil_comparator
-xdriver vdd_driver vss cmp vlow pbias nbias startbias absent rst_n hold sentil_driver
+xdriver vdd_driver vss cmp vlow pbias nbias startbias r1n rst_n hold sentil_driver
 vcore vdd vdd_core 0
 vdivider vdd vdd_divider 0
 vcomparator vdd vdd_comparator 0

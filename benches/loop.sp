@@ -5,7 +5,7 @@ xcore vdd vss r1p r1n vref eaout pbias nbias startbias absent sentil_core
 xrefres r1p r1n vref vss sentil_refres
 xdivider vdd vss vss vss vss vss vdd vtap vlow startbias sentil_divider
 xcomparator vdd vss vtap vref pbias hold cmp sentil_comparator
-xdriver vdd vss cmp vlow pbias nbias startbias absent rst_n hold sentil_driver
+xdriver vdd vss cmp vlow pbias nbias startbias r1n rst_n hold sentil_driver
 cw_r1p r1p vss 20f
 cw_r1n r1n vss 20f
 cw_vref vref vss 20f

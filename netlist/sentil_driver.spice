@@ -1,6 +1,6 @@
 * Sentil reset driver
 
-.subckt sentil_driver vdd vss cmp vlow pbias nbias startbias absent rst_n hold
+.subckt sentil_driver vdd vss cmp vlow pbias nbias startbias r1n rst_n hold
 
 * supply-low sense, a fifth of a pbias unit against five long nfets on vlow
 * supply_low is high while vlow is below about 0.5 V, which is near 1.25 V at the supply at tt.
@@ -13,18 +13,27 @@ xmn_low_3 sense_2 vlow sense_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as
 xmn_low_4 sense_3 vlow sense_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_low_5 sense_4 vlow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* bias-present sense on the start-up's absent node
-* absent is held high by a designed current while the core is dead. The sense trips near 0.2 V,
-* below the level where the start-up kick begins, so a core that dies is reported before it is
-* kicked back, and reset is asserted.
-xmp_bias bias_present startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn_bias bias_present absent vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias-present sense, its own small node between a startbias mirror and two M1 units
+* bias_sense rises once the core carries no current, pulled up by 0.8 to 2.5 nA mirrored from the
+* vlow string, which is there while the core is dead. A running core's two M1 units sink 4 to 6 nA,
+* at least 2.5 times the pull-up at every corner, and hold it near vss. The mirror is w=1 rather
+* than minimum width, because the narrow-width shift of a 0.42 um pfet moved its ratio from 1:6 to
+* 1:23 across the corners and let it beat the sense at ff_hot.
+xmp_bias bias_sense startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_bias_a bias_sense r1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_bias_b bias_sense r1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* starved inverter, so bias_present falls once bias_sense passes about 0.2 V
+* bias_sense carries about 15 fF against about 120 fF on the start-up's absent node, so a core that
+* loses its current is reported within 6 us. The pull-up draws nothing while the core runs.
+xmp_bias_present bias_present startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_bias_present bias_present bias_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense buffers
 xmp_supply_ok supply_ok supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_supply_ok supply_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_bias_absent bias_absent bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn_bias_absent bias_absent bias_present vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_bias_absent bias_absent bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_bias_absent bias_absent bias_present vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp_bias_ok bias_ok bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_bias_ok bias_ok bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -71,6 +80,7 @@ xmn_out_c rst_n cmp_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.
 
 * estimated wire load
 cw_supply_low supply_low vss 5f
+cw_bias_sense bias_sense vss 5f
 cw_bias_present bias_present vss 5f
 cw_bias_absent bias_absent vss 5f
 cw_supply_ok supply_ok vss 5f
