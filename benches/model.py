@@ -17,6 +17,8 @@ SPREAD = 0.025
 MID_CODE = 16
 YIELD_DRAWS = 2000
 YIELD_SEED = 1
+SPREAD_DRAWS = 4000
+SPREAD_SEED = 2
 
 
 def corner_of(environ=None):
@@ -71,8 +73,17 @@ def summarize(data, nominal):
                 for index, draw in enumerate(spreads.draws(YIELD_DRAWS, YIELD_SEED))]
     passed = sum(outcome.passed() for outcome in outcomes)
     bench.report("trim_yield_pct", 100.0 * passed / len(outcomes), 5)
-    _, outside = model.code_counts(outcomes)
+    _, outside, unstartable = model.code_counts(outcomes)
     bench.report("trim_out_of_range", outside)
+    bench.report("trim_unstartable", unstartable)
+
+    # model's VREF spread against the check run on transistors
+    measured, temperature = model.check_spread(data)
+    drawn = model.draw_vref_spread(nominal, spreads, temperature, SPREAD_DRAWS, SPREAD_SEED)
+    bench.report("vref_sigma_model_mv", drawn * 1e3, 4)
+    bench.report("vref_sigma_transistor_mv", measured * 1e3, 4)
+    bench.report("spread_ratio", drawn / measured, 4)
+    bench.report("model_samples", len(spreads.seeds))
 
 
 def run(environment):

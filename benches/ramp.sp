@@ -2,8 +2,8 @@
 
 .include $ROOT/benches/part.spice
 
-.param ta=10u va=1.8 tb=400u vb=1.8 tc=0.5m vc=1.72 td=3.2m vd=1.45 te=6.7m ve=1.8
-vsupply supply 0 pwl(0 0 {ta} {va} {tb} {vb} {tc} {vc} {td} {vd} {te} {ve})
+.param ta=10u va=1.8 tb=400u vb=1.8 tc=0.5m vc=1.72 td=3.2m vd=1.45 te=6.7m ve=1.8 tf=6.701m vf=1.8
+vsupply supply 0 pwl(0 0 {ta} {va} {tb} {vb} {tc} {vc} {td} {vd} {te} {ve} {tf} {vf})
 rsupply supply vdd 10
 
 * ramp time, read back by the control section
@@ -11,16 +11,41 @@ vramp ramp_time 0 {tramp}
 rramp ramp_time 0 1meg
 
 .control
-* rising threshold, by a 0.1 V/ms sweep up from below the falling threshold
+* rising threshold, first by a 0.1 V/ms sweep up from below the falling threshold
 tran 5u 6.7m uic
 let release_margin = v(rst_n) - 0.7*v(vdd)
-meas tran static_time when release_margin=0 rise=last from=3.2m
-meas tran vth_rise_v find v(vdd) at=static_time
+meas tran sweep_time when release_margin=0 rise=last from=3.2m
+meas tran vth_rise_sweep_v find v(vdd) at=sweep_time
 meas tran ramp_seconds find v(ramp_time) at=1u
+set vth_rise_sweep = $&vth_rise_sweep_v
+set ramp = $&ramp_seconds
+
+* then quasi-statically, at 2 V/s through a window from 8 mV below the swept figure to 2 mV
+* above it. The comparator's delay lifts the swept figure by about 2 mV, and a judged ramp as
+* slow as 100 ms (18 V/s) would release under it, so the figure must come from a slower sweep.
+let window_bottom = $vth_rise_sweep - 8m
+let window_top = $vth_rise_sweep + 2m
+let slow_start = 1m + (window_bottom - 1.45)/1e3
+let slow_end = slow_start + (window_top - window_bottom)/2
+alterparam tc = 0.75m
+alterparam vc = 1.45
+alterparam td = 1m
+alterparam vd = 1.45
+alterparam te = $&slow_start
+alterparam ve = $&window_bottom
+alterparam tf = $&slow_end
+alterparam vf = $&window_top
+set slow_start = $&slow_start
+reset
+tran 5u $&slow_end uic
+let release_margin = v(rst_n) - 0.7*v(vdd)
+meas tran static_time when release_margin=0 rise=last from=0.75m
+meas tran vth_rise_v find v(vdd) at=static_time
+let inside = static_time gt $slow_start
+set vth_rise = $&vth_rise_v
+set rise_inside = $&inside
 
 * Results are kept in shell variables, because each tran starts a plot of its own.
-set vth_rise = $&vth_rise_v
-set ramp = $&ramp_seconds
 set release_worst = 0
 set held_worst = 0
 set edges_total = 0
@@ -45,6 +70,9 @@ foreach pause 500u 1n
   alterparam vd = 1.8
   alterparam te = $&t5
   alterparam ve = 1.8
+  let t6 = t5 + 1u
+  alterparam tf = $&t6
+  alterparam vf = 1.8
   reset
   tran 5u $&t5 uic
 
@@ -85,11 +113,18 @@ end
 let release_us = $release_worst
 let held_pct = $held_worst
 let edges = $edges_total
-print held_pct edges
-if $release_void eq 0
-  print release_us
+let vth_rise_v = $vth_rise
+let vth_rise_sweep_v = $vth_rise_sweep
+print edges vth_rise_v vth_rise_sweep_v
+if $rise_inside eq 0
+  echo "ramp: rst_n released below the quasi-static window, no held or release figure"
 else
-  echo "ramp: rst_n did not end released after exactly one release edge, no release figure"
+  print held_pct
+  if $release_void eq 0
+    print release_us
+  else
+    echo "ramp: rst_n did not end released after exactly one release edge, no release figure"
+  end
 end
 .endc
 

@@ -7,7 +7,6 @@ product's search and judges it at 0 and 70 C.
 import argparse
 import datetime
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -38,12 +37,6 @@ def load(folder, corner):
     return data
 
 
-def sample_vref_spread(data, temperature=27):
-    values = [sample[f"{temperature}"]["reference"]["vref"][0] for sample in data["samples"]]
-    nominal = data["nominal"][f"{temperature}"]["reference"]["vref"][0]
-    return math.sqrt(sum((value - nominal) ** 2 for value in values) / len(values))
-
-
 def run_corner(data, count, seed):
     nominal = model.Model.from_parameters(data)
     spreads = model.Mismatch.from_parameters(data, nominal)
@@ -60,9 +53,11 @@ def run_corner(data, count, seed):
 
 def summary(corner, data, seed, nominal, spreads, outcomes, untrimmed, vrefs, curves):
     passed = sum(outcome.passed() for outcome in outcomes)
-    counts, outside = model.code_counts(outcomes)
-    chosen = model.worst(outcomes)
-    thresholds = np.array([[outcome.thresholds[temperature] for temperature in JUDGED] for outcome in outcomes])
+    counts, outside, unstartable = model.code_counts(outcomes)
+    trimmed = [outcome for outcome in outcomes if outcome.startable]
+    curves = curves[[outcome.startable for outcome in outcomes]]
+    chosen = model.worst(trimmed)
+    thresholds = np.array([[outcome.thresholds[temperature] for temperature in JUDGED] for outcome in trimmed])
     return {
         "corner": corner,
         "seed": seed,
@@ -70,6 +65,8 @@ def summary(corner, data, seed, nominal, spreads, outcomes, untrimmed, vrefs, cu
         "passed": passed,
         "yield_pct": 100.0 * passed / len(outcomes),
         "outside": outside,
+        "unstartable": unstartable,
+        "highest_start_v": max(outcome.start_rising for outcome in outcomes),
         "counts": counts,
         "worst": chosen,
         "lowest": float(thresholds.min()),
@@ -77,10 +74,11 @@ def summary(corner, data, seed, nominal, spreads, outcomes, untrimmed, vrefs, cu
         "nominal_code": nominal.trim().code,
         "untrimmed_sigma_mv": float(np.std(untrimmed)) * 1e3,
         "vref_sigma_mv": float(np.std(vrefs)) * 1e3,
-        "sample_vref_sigma_mv": sample_vref_spread(data) * 1e3,
+        "check_vref_sigma_mv": model.check_spread(data)[0] * 1e3,
+        "check_samples": len(data["check"]["samples"]),
         "samples": len(spreads.seeds),
         "thresholds": thresholds,
-        "codes": [outcome.code for outcome in outcomes],
+        "codes": [outcome.code for outcome in trimmed],
         "curves": curves,
         "nominal_curve": [nominal.falling_threshold(nominal.trim().code, temperature) for temperature in CURVE],
     }
@@ -104,23 +102,27 @@ def write_record(results, command, date, out):
         f"Made by ``{command}`` on {date}, from the model bench's parameters of the sign-off run in",
         "build/signoff/sentil/spec/model. Each draw takes one mismatch sample of every source the",
         "model knows (pair, mirror ratios, R1, R0, EA offset, comparator offset and hysteresis, divider",
-        "units), with spreads and temperature correlation from the bench's fixed-seed samples. The draw",
-        "is trimmed at 27 C by ``sentil.trim.search`` on the model and judged at 0 and 70 C against",
-        "1.5795 to 1.6605 V. A draw fails when a threshold lies outside; a draw whose search ends at",
-        "code 0 or 31 with 1.62 V beyond it is counted as out of range, and fails only if its",
-        "thresholds do.",
+        "units), with spreads and temperature correlation from the bench's fixed-seed samples. The",
+        "first measurement powers the draw up to 1.98 V at code 16, so a draw whose rising threshold",
+        "there lies above 1.98 V cannot start and fails. Every other draw is trimmed at 27 C by",
+        "``sentil.trim.search`` on the model and judged at 0 and 70 C against 1.5795 to 1.6605 V. It",
+        "fails when a threshold lies outside. A draw whose search ends at code 0 or 31 with 1.62 V",
+        "beyond it is counted as out of range, and fails only if its thresholds do.",
         "",
     ]
-    table(lines, ["Corner", "Draws", "Yield", "Out of range", "Trimmed threshold, 0 and 70 C", "Worst draw"],
+    table(lines, ["Corner", "Draws", "Yield", "Cannot start", "Highest rising threshold at code 16",
+                  "Out of range", "Trimmed threshold, 0 and 70 C", "Worst trimmed draw"],
           [[result["corner"], f"{result['draws']}", f"{result['passed']} ({result['yield_pct']:.2f}%)",
-            f"{result['outside']}", f"{result['lowest']:.4f} to {result['highest']:.4f} V",
-            worst_text(result["worst"])] for result in results])
+            f"{result['unstartable']}", f"{result['highest_start_v']:.4f} V", f"{result['outside']}",
+            f"{result['lowest']:.4f} to {result['highest']:.4f} V", worst_text(result["worst"])]
+           for result in results])
     lines += ["The spreads behind the draws, at 27 C:", ""]
     table(lines, ["Corner", "Samples", "Nominal code", "Untrimmed threshold at code 16, sigma",
-                  "VREF sigma, model draws", "VREF sigma, core samples"],
+                  "VREF sigma, model draws", "VREF sigma, transistor check run", "Ratio"],
           [[result["corner"], f"{result['samples']}", f"{result['nominal_code']}",
             f"{result['untrimmed_sigma_mv']:.1f} mV", f"{result['vref_sigma_mv']:.2f} mV",
-            f"{result['sample_vref_sigma_mv']:.2f} mV"] for result in results])
+            f"{result['check_vref_sigma_mv']:.2f} mV ({result['check_samples']} seeds)",
+            f"{result['vref_sigma_mv'] / result['check_vref_sigma_mv']:.3f}"] for result in results])
     lines += ["Trim codes chosen, counted over the draws (codes no draw chose are left out):", ""]
     used = sorted({code for result in results for code, count in enumerate(result["counts"]) if count})
     table(lines, ["Code"] + [result["corner"] for result in results],
@@ -212,7 +214,7 @@ def main():
         result = summary(corner, data, SEEDS[corner], *outcome)
         results.append(result)
         print(f"{corner}: yield {result['yield_pct']:.2f}% ({result['passed']} of {result['draws']}), "
-              f"{result['outside']} out of range, thresholds {result['lowest']:.4f} to {result['highest']:.4f} V, "
+              f"{result['unstartable']} cannot start, {result['outside']} out of range, thresholds {result['lowest']:.4f} to {result['highest']:.4f} V, "
               f"worst {worst_text(result['worst'])}")
 
     write_record(results, command, arguments.date, arguments.out)

@@ -15,7 +15,6 @@ SUPPLY_CORNERS = 24
 SIGNALS = ("v(vdd)", "v(rst_n)")
 
 # Threshold runs
-SEARCH_TEMPERATURE = 27.0
 TOP = 1.8
 POWER_UP = 20e-6
 FALL_START = 420e-6
@@ -153,9 +152,10 @@ class ThresholdMeter:
     through a window, so the comparator delay costs under a millivolt.
     """
 
-    def __init__(self, part, temperature):
+    def __init__(self, part, temperature, top=TOP):
         self.part = part
         self.temperature = temperature
+        self.top = top
         self.falls = {}
 
     def expected(self, code):
@@ -172,8 +172,8 @@ class ThresholdMeter:
         return None, None
 
     def coarse(self, code):
-        fall_end = FALL_START + (TOP - COARSE_BOTTOM) / COARSE_SLOPE
-        corners = power_up() + [(fall_end, COARSE_BOTTOM)]
+        fall_end = FALL_START + (self.top - COARSE_BOTTOM) / COARSE_SLOPE
+        corners = power_up(self.top) + [(fall_end, COARSE_BOTTOM)]
         time, supply, reset = self.part.simulate(code, corners, fall_end, self.temperature, COARSE_STEP,
                                                  label=f"coarse_{code}")
         check_released(time, supply, reset, FALL_START)
@@ -182,9 +182,9 @@ class ThresholdMeter:
 
     def window_run(self, code, top, bottom, rise=False):
         """Fall from top to bottom slowly; with rise, dwell and climb back slowly."""
-        slow_start = FALL_START + (TOP - top) / FAST_SLOPE
+        slow_start = FALL_START + (self.top - top) / FAST_SLOPE
         slow_end = slow_start + (top - bottom) / SLOW_SLOPE
-        corners = power_up() + [(slow_start, top), (slow_end, bottom)]
+        corners = power_up(self.top) + [(slow_start, top), (slow_end, bottom)]
         stop = slow_end
         if rise:
             rise_start = slow_end + RISE_DWELL
@@ -233,8 +233,8 @@ class ThresholdMeter:
 
 
 def trim_search(part):
-    """One-point trim at 27 C on the whole part."""
-    meter = ThresholdMeter(part, SEARCH_TEMPERATURE)
+    """One-point trim at 27 C on the whole part, powered up to the top of the supply range."""
+    meter = ThresholdMeter(part, trim.SEARCH_TEMPERATURE, top=trim.POWER_UP_LEVEL)
     return trim.search(meter.falling)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck
-from .resistor_tc import KIT_RESISTOR, logical_lines
+from .resistor_tc import is_kit_resistor, logical_lines
 from .session import STARTUP_COMMANDS, TEMP_LINE, SimulationError, check_lines, parse_values
 from .waveform import read_wrdata
 
@@ -16,6 +16,13 @@ WRITER = "sentil/blocks.py"
 
 TEMPERATURES = (0, 27, 70)
 SEEDS = tuple(range(1, 9))
+
+# The comparator takes most of a sample's time, so the reference, whose sources set most of the
+# untrimmed spread, gets 24 more samples of its own. A check run of 32 more seeds gives the
+# transistors' VREF spread that the model's draws are compared with.
+REFERENCE_SEEDS = tuple(range(9, 33))
+CHECK_SEEDS = tuple(range(101, 133))
+CHECK_TEMPERATURE = 27
 SUPPLY = 1.62
 REFERENCE_SUPPLIES = (1.62, 1.70)
 CODES = (0, deck.CODES - 1)
@@ -101,7 +108,7 @@ def resistor_nodes(netlist, cell):
     nodes = []
     for line, _ in lines[1:]:
         words = line.split()
-        if len(words) > 4 and words[4] == KIT_RESISTOR:
+        if len(words) > 4 and is_kit_resistor(words[4]):
             nodes += [node for node in words[1:3] if node not in ports and node not in nodes]
     return nodes
 
@@ -116,13 +123,14 @@ def pair_units():
     return {"m1": units(core, r"xm1[a-z]"), "m2": units(core, r"xm2[a-z]")}
 
 
-def input_gate():
-    return units(SCHEMATICS / "sentil_comparator.spice", r"xm_inn")[0]
+def input_gates():
+    return units(SCHEMATICS / "sentil_comparator.spice", r"xm_inn(_[a-z])?")
 
 
 def gate_load(name, gate, rail):
-    model, parameters = input_gate()
-    return f"{name} {rail} {gate} {rail} {rail} {model} {parameters}"
+    """The comparator's input gates on a node, one load for each unit of its input device."""
+    return "\n".join(f"{name}_{index} {rail} {gate} {rail} {rail} {model} {parameters}"
+                     for index, (model, parameters) in enumerate(input_gates()))
 
 
 def wire_caps(nodes):
@@ -655,17 +663,9 @@ class Runner:
         return lines
 
 
-def simulate_blocks(runner, header, netlist, nominal=None):
-    """The five blocks at the three temperatures, by temperature.
-
-    With nominal, this is a mismatch sample: the pair runs at the nominal
-    run's currents and VREF may leave the design window.
-    """
-    tolerance = VREF_TOLERANCE if nominal is None else SAMPLE_VREF_TOLERANCE
-    includes = [header, netlist]
+def simulate_reference(runner, includes, netlist, tolerance, nominal=None):
+    """Core, mirror and pair runs, the reference's part of the model, by temperature."""
     reference_nodes = resistor_nodes(netlist, "sentil_refres")
-    divider_nodes = resistor_nodes(netlist, "sentil_divider")
-
     reference = parse_reference(runner.run("reference", reference_deck(includes, reference_nodes)), reference_nodes,
                                 tolerance)
     mirror = parse_mirror(runner.run("mirror", mirror_deck(includes, reference)))
@@ -675,22 +675,49 @@ def simulate_blocks(runner, header, netlist, nominal=None):
         currents = pair_currents({temperature: blocks["reference"] for temperature, blocks in nominal.items()},
                                  {temperature: blocks["mirror"] for temperature, blocks in nominal.items()})
     pair = parse_pair(runner.run("pair", pair_deck(includes, currents)), currents)
+    return {temperature: {"reference": reference[temperature], "mirror": mirror[temperature],
+                          "pair": pair[temperature]}
+            for temperature in TEMPERATURES}
+
+
+def simulate_blocks(runner, header, netlist, nominal=None):
+    """The five blocks at the three temperatures, by temperature.
+
+    With nominal, this is a mismatch sample: the pair runs at the nominal
+    run's currents and VREF may leave the design window.
+    """
+    tolerance = VREF_TOLERANCE if nominal is None else SAMPLE_VREF_TOLERANCE
+    includes = [header, netlist]
+    found = simulate_reference(runner, includes, netlist, tolerance, nominal)
+    divider_nodes = resistor_nodes(netlist, "sentil_divider")
     divider = parse_divider(runner.run("divider", divider_deck(includes, divider_nodes)), divider_nodes)
     coarse = parse_coarse(runner.run("comparator_fast", comparator_deck(includes)), runner.folder, tolerance)
     comparator = parse_comparator(runner.run("comparator", comparator_deck(includes, fine_plan(coarse))),
                                   runner.folder, coarse, tolerance)
-    return {temperature: {"reference": reference[temperature], "mirror": mirror[temperature],
-                          "pair": pair[temperature], "divider": divider[temperature],
-                          "comparator": comparator[temperature]}
-            for temperature in TEMPERATURES}
+    for temperature in TEMPERATURES:
+        found[temperature].update(divider=divider[temperature], comparator=comparator[temperature])
+    return found
 
 
 def by_temperature(blocks):
     return {str(temperature): blocks[temperature] for temperature in TEMPERATURES}
 
 
-def simulate(folder, header, netlist, corner, seeds=SEEDS, program="ngspice", progress=None):
-    """Raw block measurements of the nominal run and the mismatch samples, in the model's layout."""
+def sample_runner(folder, seed, header_text, program):
+    runner = Runner(folder / f"seed_{seed}", program)
+    copy = runner.folder / "header.spice"
+    copy.write_text(f"* The run's header with mismatch on and seed {seed}, written by {WRITER}\n"
+                    + sample_header(header_text, seed))
+    return runner, copy
+
+
+def simulate(folder, header, netlist, corner, seeds=SEEDS, reference_seeds=REFERENCE_SEEDS,
+             check_seeds=CHECK_SEEDS, program="ngspice", progress=None):
+    """Raw block measurements of the nominal run and the mismatch samples, in the model's layout.
+
+    The check run gives VREF at 27 C and 1.62 V from the core run alone, at seeds the model's
+    samples do not use.
+    """
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -700,21 +727,39 @@ def simulate(folder, header, netlist, corner, seeds=SEEDS, program="ngspice", pr
         header_text = header.read_text()
     except OSError as error:
         raise SimulationError(f"cannot read the header {header}: {error}") from error
-    headers = {seed: sample_header(header_text, seed) for seed in seeds}
+    used = list(seeds) + list(reference_seeds) + list(check_seeds)
+    if len(set(used)) != len(used):
+        raise SimulationError("the model's samples and the check run share a seed")
 
     nominal = simulate_blocks(Runner(folder / "nominal", program), header, netlist)
     if progress:
         progress("nominal")
     samples = []
     for seed in seeds:
-        runner = Runner(folder / f"seed_{seed}", program)
-        copy = runner.folder / "header.spice"
-        copy.write_text(f"* The run's header with mismatch on and seed {seed}, written by {WRITER}\n"
-                        + headers[seed])
+        runner, copy = sample_runner(folder, seed, header_text, program)
         blocks = simulate_blocks(runner, copy, netlist, nominal=nominal)
         samples.append({"seed": seed, **by_temperature(blocks)})
         if progress:
             progress(f"seed {seed}")
-    return {"corner": corner, "temperatures": list(TEMPERATURES), "nominal": by_temperature(nominal),
-            "samples": samples}
 
+    reference_samples = []
+    for seed in reference_seeds:
+        runner, copy = sample_runner(folder, seed, header_text, program)
+        blocks = simulate_reference(runner, [copy, netlist], netlist, SAMPLE_VREF_TOLERANCE, nominal)
+        reference_samples.append({"seed": seed, **by_temperature(blocks)})
+    if progress and reference_seeds:
+        progress(f"reference seeds {reference_seeds[0]} to {reference_seeds[-1]}")
+
+    check = []
+    nodes = resistor_nodes(netlist, "sentil_refres")
+    for seed in check_seeds:
+        runner, copy = sample_runner(folder, seed, header_text, program)
+        reference = parse_reference(runner.run("reference", reference_deck([copy, netlist], nodes)), nodes,
+                                    SAMPLE_VREF_TOLERANCE)
+        check.append({"seed": seed, "vref": reference[CHECK_TEMPERATURE]["vref"][0]})
+    if progress and check_seeds:
+        progress(f"check seeds {check_seeds[0]} to {check_seeds[-1]}")
+
+    return {"corner": corner, "temperatures": list(TEMPERATURES), "nominal": by_temperature(nominal),
+            "samples": samples, "reference_samples": reference_samples,
+            "check": {"temperature": CHECK_TEMPERATURE, "supply": REFERENCE_SUPPLIES[0], "samples": check}}

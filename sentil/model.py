@@ -191,6 +191,9 @@ class Comparator:
     def falling_trip(self, vref):
         return vref + self.offset - 0.5 * self.hysteresis
 
+    def rising_trip(self, vref):
+        return vref + self.offset + 0.5 * self.hysteresis
+
 
 @dataclass(frozen=True)
 class Point:
@@ -202,13 +205,20 @@ class Point:
 
     def falling_threshold(self, code):
         """VDD_fall = (VREF + Vos - Vh/2) * gain, with VREF following VDD by its line slope."""
+        return self.threshold(code, self.comparator.falling_trip)
+
+    def rising_threshold(self, code):
+        """VDD_rise = (VREF + Vos + Vh/2) * gain, in the same way."""
+        return self.threshold(code, self.comparator.rising_trip)
+
+    def threshold(self, code, trip):
         vt = thermal_voltage(self.temperature)
         gain = self.divider.gain(code)
         reference = self.reference
-        at_supply = self.comparator.falling_trip(reference.vref(vt, reference.supply))
+        at_supply = trip(reference.vref(vt, reference.supply))
         threshold = gain * (at_supply - reference.line * reference.supply) / (1.0 - gain * reference.line)
         if not (math.isfinite(threshold) and threshold > 0):
-            raise ModelError(f"falling threshold at code {code} is {threshold!r}")
+            raise ModelError(f"threshold at code {code} is {threshold!r}")
         return threshold
 
 
@@ -250,7 +260,8 @@ def fit_pair(blocks, vt, where):
     return devices
 
 
-def read_point(blocks, temperature, where):
+def read_reference(blocks, temperature, where):
+    """The reference from its pair, mirror and core runs."""
     vt = thermal_voltage(temperature)
     m1, m2 = fit_pair(blocks, vt, where)
 
@@ -272,7 +283,11 @@ def read_point(blocks, temperature, where):
     reference = Reference(m1=m1, m2=m2, k=i4 / i3, m=i5 / i3, r1=r1, r0=r0, ea_offset=r1p - nbias,
                           residual=0.0, line=(vrefs[1] - vrefs[0]) / (supplies[1] - supplies[0]),
                           supply=supplies[0])
-    reference = replace(reference, residual=vrefs[0] - reference.equation_vref(vt))
+    return replace(reference, residual=vrefs[0] - reference.equation_vref(vt))
+
+
+def read_point(blocks, temperature, where):
+    reference = read_reference(blocks, temperature, where)
 
     table = block(blocks, "divider", where)
     divider = Divider(bottom=number(table, "bottom", f"{where}.divider"),
@@ -345,6 +360,11 @@ class Model:
         return lagrange({known: point.falling_threshold(code) for known, point in self.points.items()},
                         temperature)
 
+    def rising_threshold(self, code, temperature):
+        if temperature not in self.points:
+            raise ModelError(f"no simulated point at {temperature} C for the rising threshold")
+        return self.points[temperature].rising_threshold(code)
+
     def vref(self, temperature):
         point = self.points[temperature]
         reference = point.reference
@@ -382,33 +402,38 @@ class Model:
 
 # Mismatch
 
-SOURCES = ("pair", "k", "m", "r1", "r0", "ea_offset", "offset", "hysteresis")
+REFERENCE_SOURCES = ("pair", "k", "m", "r1", "r0", "ea_offset")
+SOURCES = REFERENCE_SOURCES + ("offset", "hysteresis")
 GROUPS = (("pair",), ("k", "m"), ("r1",), ("r0",), ("ea_offset",), ("offset", "hysteresis"))
 
 
-def pair_shift(point, nominal, temperature):
+def pair_shift(sample, base, temperature):
     """VGS2 - VGS1 of a sample's pair over the nominal one, at the nominal currents."""
     vt = thermal_voltage(temperature)
-    current = nominal.reference.current(vt)
-    k = nominal.reference.k
-    sample, base = point.reference, nominal.reference
+    current = base.current(vt)
+    k = base.k
     return ((sample.m2.vgs(k * current, vt) - sample.m1.vgs(current, vt))
             - (base.m2.vgs(k * current, vt) - base.m1.vgs(current, vt)))
 
 
-def deviations(point, nominal, temperature):
-    """One sample's deviation from nominal, source by source."""
-    sample, base = point.reference, nominal.reference
+def reference_deviations(sample, base, temperature):
+    """One sample's reference deviation from nominal, source by source."""
     return {
-        "pair": pair_shift(point, nominal, temperature),
+        "pair": pair_shift(sample, base, temperature),
         "k": sample.k / base.k - 1,
         "m": sample.m / base.m - 1,
         "r1": sample.r1 / base.r1 - 1,
         "r0": sample.r0 / base.r0 - 1,
         "ea_offset": sample.ea_offset - base.ea_offset,
-        "offset": point.comparator.offset - nominal.comparator.offset,
-        "hysteresis": point.comparator.hysteresis - nominal.comparator.hysteresis,
     }
+
+
+def deviations(point, nominal, temperature):
+    """One sample's deviation from nominal, source by source."""
+    found = reference_deviations(point.reference, nominal.reference, temperature)
+    found["offset"] = point.comparator.offset - nominal.comparator.offset
+    found["hysteresis"] = point.comparator.hysteresis - nominal.comparator.hysteresis
+    return found
 
 
 @dataclass
@@ -417,7 +442,8 @@ class Mismatch:
 
     Each source keeps the samples' deviations at every temperature, so a draw
     carries the same part across temperature. The divider's units share one
-    relative spread, pooled over its segments.
+    relative spread, pooled over its segments. The reference's sources also take
+    the reference samples, which hold the pair, mirror and core runs alone.
     """
     temperatures: list
     sources: dict       # source -> array, samples x temperatures
@@ -451,6 +477,24 @@ class Mismatch:
             values = (divider.bottom, divider.upper, *divider.segments)
             nominal = (base.bottom, base.upper, *base.segments)
             pooled += [count * (value / reference - 1) ** 2 for count, value, reference in zip(units, values, nominal)]
+        extra = data.get("reference_samples", [])
+        if not isinstance(extra, list):
+            raise ModelError("reference_samples is not a list")
+        for index, sample in enumerate(extra):
+            where = f"reference_samples[{index}]"
+            if not isinstance(sample, dict) or "seed" not in sample:
+                raise ModelError(f"{where} names no seed")
+            seeds.append(sample["seed"])
+            for source in REFERENCE_SOURCES:
+                rows[source].append([])
+            for temperature in temperatures:
+                key = f"{temperature:g}"
+                if key not in sample:
+                    raise ModelError(f"{where} has no results at {key} C")
+                found = reference_deviations(read_reference(sample[key], temperature, f"{where}.{key}"),
+                                             model.points[temperature].reference, temperature)
+                for source in REFERENCE_SOURCES:
+                    rows[source][-1].append(found[source])
         if len(set(seeds)) != len(seeds):
             raise ModelError(f"mismatch samples repeat a seed: {seeds}")
 
@@ -490,6 +534,42 @@ class Mismatch:
             yield draw
 
 
+# Spread against transistors
+
+CHECK_SAMPLES = 30
+
+
+def check_spread(data):
+    """VREF spread of the check run on transistors, and its temperature."""
+    check = data.get("check") if isinstance(data, dict) else None
+    if not isinstance(check, dict) or not isinstance(check.get("samples"), list):
+        raise ModelError("parameters hold no check run")
+    temperature = number(check, "temperature", "check", positive=False)
+    values, seeds = [], []
+    for index, sample in enumerate(check["samples"]):
+        where = f"check.samples[{index}]"
+        if not isinstance(sample, dict) or "seed" not in sample:
+            raise ModelError(f"{where} names no seed")
+        seeds.append(sample["seed"])
+        values.append(number(sample, "vref", where))
+    if len(values) < CHECK_SAMPLES:
+        raise ModelError(f"the check run holds {len(values)} samples, fewer than {CHECK_SAMPLES}")
+    if len(set(seeds)) != len(seeds):
+        raise ModelError(f"the check run repeats a seed: {seeds}")
+    spread = float(np.std(values))
+    if spread == 0:
+        raise ModelError("the check run's VREF does not spread: mismatch never acted")
+    return spread, temperature
+
+
+def draw_vref_spread(nominal, spreads, temperature, count, seed):
+    """VREF spread over the model's draws at one temperature."""
+    if temperature not in nominal.points:
+        raise ModelError(f"no simulated point at {temperature:g} C for the VREF spread")
+    values = [nominal.perturbed(draw).vref(temperature) for draw in spreads.draws(count, seed)]
+    return float(np.std(values))
+
+
 # Noise
 
 def threshold_noise(parts):
@@ -515,6 +595,13 @@ class Outcome:
     code: int
     in_range: bool
     thresholds: dict    # temperature -> falling threshold at the code
+    start_rising: float     # rising threshold at the start code and 27 C, V
+    power_up: float = trim.POWER_UP_LEVEL
+
+    @property
+    def startable(self):
+        """The first measurement powers the part up at the start code, so it must release there."""
+        return self.start_rising <= self.power_up
 
     def margin(self, limits=LIMITS):
         """Distance to the nearer limit over all temperatures; negative outside."""
@@ -522,15 +609,18 @@ class Outcome:
         return min(min(value - low, high - value) for value in self.thresholds.values())
 
     def passed(self, limits=LIMITS):
-        """Judged on the thresholds alone, as the trim bench judges a part: an end code that still
-        lands inside the limits passes, and is counted apart as out of range."""
-        return self.margin(limits) >= 0
+        """Judged as the trim procedure judges a part: it must release at power-up for the first
+        measurement, and its thresholds at the chosen code must lie inside the limits. An end code
+        that still lands inside passes, and is counted apart as out of range."""
+        return self.startable and self.margin(limits) >= 0
 
 
-def trim_outcome(model, index, judged=(0, 70)):
-    result = model.trim(27)
+def trim_outcome(model, index, judged=(0, 70), power_up=trim.POWER_UP_LEVEL):
+    start_rising = model.rising_threshold(trim.START_CODE, trim.SEARCH_TEMPERATURE)
+    result = model.trim(trim.SEARCH_TEMPERATURE)
     thresholds = {temperature: model.falling_threshold(result.code, temperature) for temperature in judged}
-    return Outcome(index=index, code=result.code, in_range=result.in_range, thresholds=thresholds)
+    return Outcome(index=index, code=result.code, in_range=result.in_range, thresholds=thresholds,
+                   start_rising=start_rising, power_up=power_up)
 
 
 def worst(outcomes, limits=LIMITS):
@@ -546,9 +636,14 @@ def worst(outcomes, limits=LIMITS):
 
 
 def code_counts(outcomes):
+    """Chosen codes of the parts that can be trimmed, the end codes among them, and the parts that
+    cannot start."""
     counts = [0] * CODES
-    outside = 0
+    outside = unstartable = 0
     for outcome in outcomes:
+        if not outcome.startable:
+            unstartable += 1
+            continue
         counts[outcome.code] += 1
         outside += not outcome.in_range
-    return counts, outside
+    return counts, outside, unstartable

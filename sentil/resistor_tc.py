@@ -5,6 +5,21 @@ KIT_LIBRARY = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
 KIT_RESISTOR = "sky130_fd_pr__res_xhigh_po"
 
 
+def is_kit_resistor(model):
+    """res_xhigh_po as a schematic writes it, or one of the kit's fixed-width cells that Magic
+    extracts (sky130_fd_pr__res_xhigh_po_0p35 and the like)."""
+    model = model.lower()
+    return model == KIT_RESISTOR or re.fullmatch(rf"{KIT_RESISTOR}_\d+p\d+", model) is not None
+
+
+def kit_resistor_width(model, params):
+    """The body width of a kit resistor instance: its w, or the width its fixed-width cell names."""
+    match = re.fullmatch(rf"{KIT_RESISTOR}_(\d+)p(\d+)", model.lower())
+    if match:
+        return f"{match.group(1)}.{match.group(2)}"
+    return params.get("w")
+
+
 class TransformError(ValueError):
     pass
 

@@ -5,6 +5,12 @@ from .deck import CODES
 
 TARGET = 1.62
 START_CODE = 16
+SEARCH_TEMPERATURE = 27.0
+
+# The first measurement powers the part up at the start code, where a part that needs one of the
+# top codes has its rising threshold above 1.8 V, so the procedure powers up to the top of the
+# supply range.
+POWER_UP_LEVEL = 1.98
 
 # Threshold change per code, from the divider and comparator benches. It is
 # negative because a trim pin high shorts its segment and lowers the threshold.

@@ -84,3 +84,13 @@ def test_environment_must_be_complete():
     with pytest.raises(SimulationError, match="not a number"):
         bench.Environment.from_environ({"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp",
                                         "SIGNOFF_DIR": "run", "SIGNOFF_TEMP": "hot"})
+
+
+def test_search_powers_up_above_a_high_start_threshold():
+    # Rising threshold at code 16 of 1.85 V: a power-up to 1.8 V never releases it.
+    part = FakePart(fall=lambda code: 1.80 + 0.0214 * (16 - code), hysteresis=0.05)
+    with pytest.raises(SimulationError, match="not released"):
+        bench.ThresholdMeter(part, 27.0).falling(16)
+    result = bench.trim_search(part)
+    assert part.labels[0] == "coarse_16"
+    assert result.code == 24

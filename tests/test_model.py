@@ -260,7 +260,7 @@ def test_perturbed_moves_threshold(parameters):
 # Worst and noise
 
 def outcome(index, value):
-    return Outcome(index=index, code=16, in_range=True, thresholds={0: 1.62, 70: value})
+    return Outcome(index=index, code=16, in_range=True, thresholds={0: 1.62, 70: value}, start_rising=1.67)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -273,8 +273,44 @@ def test_worst_picks_smaller_margin_either_order(order):
 def test_margin_negative_outside():
     assert outcome(0, 1.67).margin() == pytest.approx(1.6605 - 1.67)
     assert not outcome(0, 1.67).passed()
-    assert Outcome(0, 0, False, {0: 1.62, 70: 1.62}).passed()
-    assert not Outcome(0, 0, False, {0: 1.65, 70: 1.67}).passed()
+    assert Outcome(0, 0, False, {0: 1.62, 70: 1.62}, 1.67).passed()
+    assert not Outcome(0, 0, False, {0: 1.65, 70: 1.67}, 1.67).passed()
+
+
+def high_part(start_rising):
+    """A part at 27 C whose rising threshold at code 16 is start_rising."""
+    vt = thermal_voltage(27)
+    core, _ = reference()
+    comparator = Comparator(offset=0.0, hysteresis=10e-3)
+    trip = start_rising / divider().gain(16)
+    vref = trip - 0.5 * comparator.hysteresis
+    core, _ = reference(residual=vref - core.equation_vref(vt))
+    return Model(corner="test", points={27: Point(27, core, divider(), comparator)})
+
+
+def test_rising_threshold_sits_a_hysteresis_above():
+    part = high_part(1.85)
+    assert part.rising_threshold(16, 27) == pytest.approx(1.85, abs=1e-9)
+    gap = part.rising_threshold(16, 27) - part.falling_threshold(16, 27)
+    assert gap == pytest.approx(10e-3 * divider().gain(16), rel=1e-9)
+
+
+def test_high_part_starts_at_the_top_of_the_supply():
+    # A code-16 rising threshold of 1.85 V is measured once the part is powered up to 1.98 V.
+    part = high_part(1.85)
+    result = model.trim_outcome(part, 0, judged=(27,))
+    assert result.startable
+    assert result.code > 16
+    assert result.passed()
+    assert not model.trim_outcome(part, 0, judged=(27,), power_up=1.8).passed()
+
+
+def test_part_above_the_supply_cannot_start():
+    result = model.trim_outcome(high_part(2.0), 0, judged=(27,))
+    assert not result.startable
+    assert not result.passed()
+    counts, outside, unstartable = model.code_counts([result, model.trim_outcome(high_part(1.85), 1, (27,))])
+    assert (sum(counts), outside, unstartable) == (1, 0, 1)
 
 
 def test_worst_of_nothing_fails():
@@ -288,3 +324,62 @@ def test_threshold_noise_sums_squares():
         threshold_noise({"core": float("nan")})
     with pytest.raises(ModelError):
         threshold_noise({})
+
+
+# Spread against transistors
+
+def test_check_spread_known_answer(parameters):
+    spread, temperature = model.check_spread(parameters)
+    assert temperature == 27
+    assert spread == pytest.approx(math.sqrt(30e-6 / 8), rel=1e-9)
+
+
+def test_check_spread_needs_thirty_samples(parameters):
+    parameters["check"]["samples"] = parameters["check"]["samples"][:29]
+    with pytest.raises(ModelError, match="fewer than 30"):
+        model.check_spread(parameters)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "flat"])
+def test_bad_check_run_fails(parameters, damage):
+    samples = parameters["check"]["samples"]
+    if damage == "missing":
+        del parameters["check"]
+    elif damage == "garbled":
+        samples[3]["vref"] = "0.3"
+    elif damage == "repeated":
+        samples[5]["seed"] = samples[4]["seed"]
+    else:
+        for sample in samples:
+            sample["vref"] = 0.3
+    with pytest.raises(ModelError):
+        model.check_spread(parameters)
+
+
+def test_reference_samples_join_the_reference_sources(parameters):
+    built = Model.from_parameters(parameters)
+    spreads = Mismatch.from_parameters(parameters, built)
+    assert spreads.seeds == [1, 2, 3, 4, 5, 6]
+    assert spreads.sources["pair"].shape == (6, 3)
+    assert spreads.sources["k"].shape == (6, 3)
+    assert spreads.sources["offset"].shape == (4, 3)
+    without = dict(parameters, reference_samples=[])
+    assert Mismatch.from_parameters(without, built).sources["pair"].shape == (4, 3)
+
+
+def test_reference_sample_without_a_block_fails(parameters):
+    del parameters["reference_samples"][0]["27"]["mirror"]
+    with pytest.raises(ModelError, match="mirror"):
+        Mismatch.from_parameters(parameters, Model.from_parameters(parameters))
+
+
+def test_draw_spread_follows_the_sources(parameters):
+    built = Model.from_parameters(parameters)
+    spreads = Mismatch.from_parameters(parameters, built)
+    drawn = model.draw_vref_spread(built, spreads, 27, 2000, 1)
+    calm = Mismatch(spreads.temperatures, {name: 0 * values for name, values in spreads.sources.items()},
+                    spreads.unit_sigma, spreads.units, spreads.seeds)
+    assert drawn > 0
+    assert model.draw_vref_spread(built, calm, 27, 200, 1) < 1e-6 * drawn
+    with pytest.raises(ModelError):
+        model.draw_vref_spread(built, spreads, 25, 10, 1)

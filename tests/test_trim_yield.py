@@ -43,7 +43,7 @@ def test_short_record(tmp_path):
     data = trim_yield.load(tmp_path, "tt")
     result = trim_yield.summary("tt", data, 1, *trim_yield.run_corner(data, 50, 1))
     assert result["draws"] == 50
-    assert sum(result["counts"]) == 50
+    assert sum(result["counts"]) + result["unstartable"] == 50
     assert 0 <= result["passed"] <= 50
     assert result["lowest"] <= result["highest"]
     assert result["worst"].margin() == min(outcome_margin for outcome_margin in

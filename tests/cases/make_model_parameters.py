@@ -52,4 +52,15 @@ for seed, (shift, ratio, offset) in enumerate([(1e-3, 1.004, -5e-4), (-8e-4, 0.9
                                                (4e-4, 1.002, 2e-4), (-6e-4, 0.998, -4e-4)], start=1):
     data["samples"].append({"seed": seed, **record(shift=shift, ratio=ratio, offset=offset)})
 
+# reference samples hold the reference's runs alone
+for seed, (shift, ratio) in enumerate([(5e-4, 1.001), (-3e-4, 0.999)], start=5):
+    blocks_only = {key: {name: table for name, table in value.items() if name in ("reference", "mirror", "pair")}
+                   for key, value in record(shift=shift, ratio=ratio).items()}
+    data["reference_samples"] = data.get("reference_samples", []) + [{"seed": seed, **blocks_only}]
+
+# check run: 32 VREF values spread by a fixed pattern of 1, 2 and 3 mV about 0.3 V
+pattern = [1e-3, -2e-3, 3e-3, -1e-3, 2e-3, -3e-3, 1e-3, -1e-3]
+data["check"] = {"temperature": 27, "supply": 1.62,
+                 "samples": [{"seed": 101 + index, "vref": 0.3 + pattern[index % 8]} for index in range(32)]}
+
 Path(__file__).with_name("model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
