@@ -103,34 +103,41 @@ class Drawing:
                   rows[-1] + CUT / 2 + 0.1)
         return rows[0] - CUT / 2 - 0.06, rows[-1] + CUT / 2 + 0.06
 
-    def transistor(self, device, x, y, head_up, rail_y, channel):
+    def transistor(self, device, x, y, head_up, rail_y, channel, source=None, single_contact=False):
         """One single-finger device with its diffusion at (x, y); returns its outline.
 
-        device is (model, w, l, drain, gate); the source is vss for an nfet and vdd for a pfet.
+        device is (model, w, l, drain, gate). The source is on the rail (vss for an nfet, vdd for a
+        pfet) unless named. Terminals on the rail go to rail_y, the others onto their tracks. A
+        single gate contact keeps the head of a 1 um gate clear of the source and drain straps,
+        which the full head of up to three contacts reaches.
         """
         model, width, length, drain, gate = device
-        source = "vss" if model.startswith("nfet") else "vdd"
+        rail = "vss" if model.startswith("nfet") else "vdd"
+        source = rail if source is None else source
         total = 2 * SOURCE_DRAIN + length
         self.rect(DIFF, x, y, x + total, y + width)
 
         # gate and its contact head
         gate_x0, gate_x1 = x + SOURCE_DRAIN, x + SOURCE_DRAIN + length
+        gate_x = (gate_x0 + gate_x1) / 2
         side = 1 if head_up else -1
         near = y + width if head_up else y
         far = y if head_up else y + width
         cut_y = near + side * (HEAD_GAP + 0.08 + CUT / 2)
         head_end = cut_y + side * (CUT / 2 + 0.08)
         self.rect(POLY, gate_x0, far - side * 0.2, gate_x1, head_end)
-        columns = cut_positions(gate_x0 + 0.05, gate_x1 - 0.05, most=3)
+        columns = [gate_x] if single_contact else cut_positions(gate_x0 + 0.05, gate_x1 - 0.05, most=3)
         for cx in columns:
             self.square(LICON, cx, cut_y, CUT)
             self.square(MCON, cx, cut_y, CUT)
         self.rect(NPC, columns[0] - CUT / 2 - 0.1, cut_y - CUT / 2 - 0.1, columns[-1] + CUT / 2 + 0.1,
                   cut_y + CUT / 2 + 0.1)
-        self.rect(LI, columns[0] - CUT / 2 - 0.08, cut_y - CUT / 2, columns[-1] + CUT / 2 + 0.08,
-                  cut_y + CUT / 2)
-        self.rect(MET1, columns[0] - CUT / 2 - 0.06, cut_y - CUT / 2 - 0.06, columns[-1] + CUT / 2 + 0.06,
-                  cut_y + CUT / 2 + 0.06)
+        li_extra = 0.04 if single_contact else 0.0
+        self.rect(LI, columns[0] - CUT / 2 - 0.08, cut_y - CUT / 2 - li_extra, columns[-1] + CUT / 2 + 0.08,
+                  cut_y + CUT / 2 + li_extra)
+        if not single_contact:
+            self.rect(MET1, columns[0] - CUT / 2 - 0.06, cut_y - CUT / 2 - 0.06, columns[-1] + CUT / 2 + 0.06,
+                      cut_y + CUT / 2 + 0.06)
 
         # source and drain columns
         source_x = x + 0.06 + CUT / 2
@@ -140,11 +147,11 @@ class Drawing:
 
         # straps: to the rail, or onto a track
         # A dummy's gate pad joins its rail at full width, so no met1 notch is left beside the strap.
-        gate_half = (columns[-1] - columns[0] + CUT) / 2 + 0.06
+        gate_half = STRAP / 2 if single_contact else (columns[-1] - columns[0] + CUT) / 2 + 0.06
         terminals = [(source_x, source_pad, source, STRAP / 2), (drain_x, drain_pad, drain, STRAP / 2),
-                     ((gate_x0 + gate_x1) / 2, (cut_y - 0.145, cut_y + 0.145), gate, gate_half)]
+                     (gate_x, (cut_y - 0.145, cut_y + 0.145), gate, gate_half)]
         for tx, (pad_low, pad_high), net, half in terminals:
-            if net == source:
+            if net == rail:
                 target = rail_y
             else:
                 target = channel.edge(net, toward_row=False)

@@ -10,12 +10,17 @@ xm_tail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16
 
 * input pair, large for low offset drift
 * Bulk goes to vdd. The body effect lifts the tail, which keeps the pair saturated above the mirror at ff, 70 C.
-xm_inp drain_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_inn drain_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each side is two units of half width, drawn ABBA about the row's centre.
+xm_inp_a drain_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_inn_a drain_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_inn_b drain_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_inp_b drain_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * mirror load, long for gain
-xm_mirror_in drain_p drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_mirror_out drain_n drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_mirror_in_a drain_p drain_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_mirror_out_a drain_n drain_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_mirror_out_b drain_n drain_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_mirror_in_b drain_p drain_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hysteresis current, six units in series
 * The stack carries about a twentieth of the tail (1.5 nA), which sets about 9 mV of hysteresis at the input.
@@ -51,20 +56,5 @@ xm_stage2 stage2 drain_n stage2_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0
 xm_starve pullup pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_up out stage2 pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_down out stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire load
-cw_tail tail vss 5f
-cw_drain_p drain_p vss 5f
-cw_drain_n drain_n vss 5f
-cw_hyst_1 hyst_1 vss 5f
-cw_hyst_2 hyst_2 vss 5f
-cw_hyst_3 hyst_3 vss 5f
-cw_hyst_4 hyst_4 vss 5f
-cw_hyst_5 hyst_5 vss 5f
-cw_hyst hyst vss 5f
-cw_stage2 stage2 vss 5f
-cw_enable enable vss 5f
-cw_stage2_foot stage2_foot vss 5f
-cw_pullup pullup vss 5f
 
 .ends sentil_comparator
