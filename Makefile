@@ -8,11 +8,18 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails
+# The whole monitor runs on six cores while the drawn blocks' own configurations run one after
+# another on two. Every configuration runs even when another fails, and the whole monitor's report
+# is printed once it ends.
+BLOCK_CONFIGS = sentil_core sentil_refres sentil_divider sentil_comparator
+
 signoff: deps layout
+	mkdir -p build
 	status=0; \
-	signoff run signoff/sentil.toml || status=1; \
-	signoff run signoff/sentil_core.toml || status=1; \
+	signoff run -j 6 signoff/sentil.toml > build/signoff_sentil.log 2>&1 & whole=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run -j 2 signoff/$$config.toml || status=1; done; \
+	wait $$whole || status=1; \
+	cat build/signoff_sentil.log; \
 	exit $$status
 
 # gm/ID, delay and Delta-Vth tables, committed with their generator
@@ -28,8 +35,10 @@ results:
 	$(PYTHON) doc/results.py --run "$(RUN)"
 
 # drawn blocks, written to build/gds
+LAYOUTS = sentil_core sentil_refres sentil_divider sentil_comparator
+
 layout: deps
-	$(PYTHON) layout/sentil_core.py --out build/gds/sentil_core.gds
+	for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py --out build/gds/$$block.gds || exit 1; done
 
 # shortest benches at the crossings of the specification's ranges, run outside CI
 crossings: deps layout

@@ -41,7 +41,11 @@ def main():
     for polygon in top.get_polygons():
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
 
-    figure, axes = plt.subplots(figsize=(10, 2.5))
+    # wide blocks keep a strip, tall ones get a page of their own shape
+    (x0, y0), (x1, y1) = top.bounding_box()
+    aspect = (x1 - x0) / (y1 - y0)
+    size = (10, 2.5) if aspect >= 3 else (min(10.0, 5.5 * aspect + 2.0), 5.5)
+    figure, axes = plt.subplots(figsize=size)
     for key, colour, alpha, name in LAYERS:
         if key in shapes:
             axes.add_collection(PolyCollection(shapes[key], facecolors=colour, edgecolors="none",
@@ -51,7 +55,6 @@ def main():
             axes.annotate(text.text, text.origin, fontsize=6, ha="right", va="center",
                           xytext=(-3, 0), textcoords="offset points")
 
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 8, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")

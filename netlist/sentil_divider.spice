@@ -107,84 +107,4 @@ xr_low_18 low_18 low_17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xr_low_19 low_19 low_18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xr_low_20 startbias low_19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
-* estimated wire load
-cw_bottom_1 bottom_1 vss 5f
-cw_bottom_2 bottom_2 vss 5f
-cw_bottom_3 bottom_3 vss 5f
-cw_bottom_4 bottom_4 vss 5f
-cw_bottom_5 bottom_5 vss 5f
-cw_bottom_6 bottom_6 vss 5f
-cw_bit0_top bit0_top vss 5f
-cw_bit1_1 bit1_1 vss 5f
-cw_bit1_top bit1_top vss 5f
-cw_bit2_1 bit2_1 vss 5f
-cw_bit2_2 bit2_2 vss 5f
-cw_bit2_3 bit2_3 vss 5f
-cw_bit2_top bit2_top vss 5f
-cw_bit3_1 bit3_1 vss 5f
-cw_bit3_2 bit3_2 vss 5f
-cw_bit3_3 bit3_3 vss 5f
-cw_bit3_4 bit3_4 vss 5f
-cw_bit3_5 bit3_5 vss 5f
-cw_bit3_6 bit3_6 vss 5f
-cw_bit3_7 bit3_7 vss 5f
-cw_bit3_top bit3_top vss 5f
-cw_bit4_1 bit4_1 vss 5f
-cw_bit4_2 bit4_2 vss 5f
-cw_bit4_3 bit4_3 vss 5f
-cw_bit4_4 bit4_4 vss 5f
-cw_bit4_5 bit4_5 vss 5f
-cw_bit4_6 bit4_6 vss 5f
-cw_bit4_7 bit4_7 vss 5f
-cw_bit4_8 bit4_8 vss 5f
-cw_bit4_9 bit4_9 vss 5f
-cw_bit4_10 bit4_10 vss 5f
-cw_bit4_11 bit4_11 vss 5f
-cw_bit4_12 bit4_12 vss 5f
-cw_bit4_13 bit4_13 vss 5f
-cw_bit4_14 bit4_14 vss 5f
-cw_bit4_15 bit4_15 vss 5f
-cw_bit4_top bit4_top vss 5f
-cw_upper_1 upper_1 vss 5f
-cw_upper_2 upper_2 vss 5f
-cw_upper_3 upper_3 vss 5f
-cw_upper_4 upper_4 vss 5f
-cw_upper_5 upper_5 vss 5f
-cw_upper_6 upper_6 vss 5f
-cw_upper_7 upper_7 vss 5f
-cw_upper_8 upper_8 vss 5f
-cw_upper_9 upper_9 vss 5f
-cw_upper_10 upper_10 vss 5f
-cw_upper_11 upper_11 vss 5f
-cw_upper_12 upper_12 vss 5f
-cw_upper_13 upper_13 vss 5f
-cw_upper_14 upper_14 vss 5f
-cw_upper_15 upper_15 vss 5f
-cw_upper_16 upper_16 vss 5f
-cw_upper_17 upper_17 vss 5f
-cw_upper_18 upper_18 vss 5f
-cw_upper_19 upper_19 vss 5f
-cw_upper_20 upper_20 vss 5f
-cw_upper_21 upper_21 vss 5f
-cw_upper_22 upper_22 vss 5f
-cw_low_1 low_1 vss 5f
-cw_low_2 low_2 vss 5f
-cw_low_3 low_3 vss 5f
-cw_low_4 low_4 vss 5f
-cw_low_5 low_5 vss 5f
-cw_low_6 low_6 vss 5f
-cw_low_7 low_7 vss 5f
-cw_low_8 low_8 vss 5f
-cw_low_9 low_9 vss 5f
-cw_low_10 low_10 vss 5f
-cw_low_11 low_11 vss 5f
-cw_low_13 low_13 vss 5f
-cw_low_14 low_14 vss 5f
-cw_low_15 low_15 vss 5f
-cw_low_16 low_16 vss 5f
-cw_low_17 low_17 vss 5f
-cw_low_18 low_18 vss 5f
-cw_low_19 low_19 vss 5f
-cw_startbias startbias vss 5f
-
 .ends sentil_divider

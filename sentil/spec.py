@@ -54,7 +54,7 @@ class Row:
 def load_config(path, root):
     """A signoff configuration with its includes added up: corners, benches and rows."""
     root = Path(root)
-    merged = {"corner": [], "bench": [], "spec": []}
+    merged = {"corner": [], "bench": [], "spec": [], "cell": []}
     seen = set()
 
     def take(relative):
