@@ -33,7 +33,8 @@ CORE = "sentil_core"
 
 
 def includes(environment, cells):
-    paths = [bench.check_path(environment.header), bench.check_path(cells), bench.check_path(bench.TOP_LEVEL)]
+    paths = [bench.check_path(environment.header)] + [bench.check_path(path) for path in cells]
+    paths.append(bench.check_path(bench.TOP_LEVEL))
     if not deck.defines_subckt(environment.netlist, deck.BUFFER_CELL):
         paths.append(bench.check_path(Path(deck.write_buffer_cell(str(environment.folder)))))
     return [str(path) for path in paths]
@@ -43,20 +44,29 @@ def run(environment):
     folder = environment.folder
     folder.mkdir(parents=True, exist_ok=True)
     temperature = environment.temperature
-    cells_text = bench.check_path(environment.netlist).read_text()
+
+    # the run's netlist and the schematics of the blocks it leaves out, which the copies hold too
+    cells = [bench.check_path(environment.netlist)] + bench.schematics_missing(environment.netlist)
+    cells_text = "".join(bench.check_path(path).read_text() + "\n" for path in cells)
     hierarchy = noise.Hierarchy(cells_text, bench.TOP_LEVEL.read_text())
     resistors = noise.kit_resistors(cells_text)
-    if not resistors:
-        raise noise.NoiseError(f"no {noise.KIT_RESISTOR} in {environment.netlist}")
+    schematics = {cell: bench.check_path(bench.ROOT / "netlist" / f"{cell}.spice").read_text()
+                  for cell in hierarchy.blocks}
+
+    # both rewrites checked before any run
+    noise.check_against_schematics(resistors, schematics)
+    if all(resistor.shorted for resistor in resistors):
+        raise noise.NoiseError(f"no {noise.KIT_RESISTOR} that carries current in {environment.netlist}")
+    noise.steering_switches(cells_text)
 
     vref = hierarchy.net(CORE, "vref")
     output = hierarchy.net(noise.COMPARATOR, noise.FIRST_STAGE_OUTPUT)
     gates = {gate: (hierarchy.net(noise.COMPARATOR, gate), hierarchy.net(noise.COMPARATOR, rail))
-             for _, gate, rail in noise.STEERING}
+             for gate, _, rail in noise.STEERING}
 
     # steering levels, comparator high above its rising threshold
     probes = sorted({f"v({net})" for pair in gates.values() for net in pair} | {"v(vdd)", f"v({vref})"})
-    text = noise.deck_text("Written by benches/noise.py: steering levels", includes(environment, environment.netlist),
+    text = noise.deck_text("Written by benches/noise.py: steering levels", includes(environment, cells),
                            ABOVE, ["op", "print " + " ".join(probes)])
     values = noise.printed(noise.run_deck(folder, "levels", text, temperature))
     supply, reference = noise.take(values, ["v(vdd)", f"v({vref})"], "the levels run")
@@ -69,8 +79,8 @@ def run(environment):
             raise noise.NoiseError(f"{gate} sits {levels[gate]:.3f} V from {rail} at {ABOVE} V, so the comparator "
                                    "is not in its high state there")
     held = folder / "held.spice"
-    held.write_text(f"* Written by benches/noise.py: {environment.netlist.name} with the comparator's steering "
-                    "gates held\n" + noise.hold_steering(cells_text, levels))
+    held.write_text(f"* Written by benches/noise.py: {', '.join(path.name for path in cells)} with the "
+                    "comparator's steering gates held\n" + noise.hold_steering(cells_text, levels))
 
     # first-stage gain on the falling side
     trip = None
@@ -78,7 +88,7 @@ def run(environment):
         if top is None:
             top, bottom = trip + FINE_SPAN, trip - FINE_SPAN
         text = noise.deck_text(f"Written by benches/noise.py: first-stage sweep, {name}",
-                               includes(environment, held), top,
+                               includes(environment, [held]), top,
                                [f"dc vsupply {top:.6f} {bottom:.6f} {-step:g}",
                                 "set wr_singlescale", "set wr_vecnames",
                                 f"wrdata {name}.txt v({output}) v({vref})"],
@@ -91,7 +101,7 @@ def run(environment):
 
     # resistor values at the trip
     text = noise.deck_text("Written by benches/noise.py: operating point at the falling trip",
-                           includes(environment, held), trip, ["op", f"print v(vdd) v({vref}) v({output})"]
+                           includes(environment, [held]), trip, ["op", f"print v(vdd) v({vref}) v({output})"]
                            + noise.resistor_probes(resistors, hierarchy))
     values = noise.printed(noise.run_deck(folder, "trip", text, temperature))
     supply, reference, level = noise.take(values, ["v(vdd)", f"v({vref})", f"v({output})"], "the trip run")
@@ -103,7 +113,7 @@ def run(environment):
 
     # .noise keeps its per-device vectors only under ngspice's default save, so this deck saves all
     spectrum_file = "spectrum.txt"
-    text = noise.deck_text("Written by benches/noise.py: supply-referred noise", includes(environment, linear), trip,
+    text = noise.deck_text("Written by benches/noise.py: supply-referred noise", includes(environment, [linear]), trip,
                            ["op", f"print v(vdd) v({vref}) v({output})",
                             f"noise v({output}) vsupply dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1",
                             "setplot noise2", "print all",

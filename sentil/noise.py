@@ -1,11 +1,12 @@
 import math
 import re
 import subprocess
+from typing import NamedTuple
 
 import numpy as np
 
 from . import deck
-from .resistor_tc import KIT_RESISTOR, hand_resistance
+from .resistor_tc import KIT_RESISTOR, hand_resistance, is_kit_resistor, kit_resistor_width
 from .session import VALUE_LINE, SimulationError, check_lines, check_temperature
 
 PARASITIC_CAP = "sky130_fd_pr__model__parasitic__cap_p2ps"
@@ -15,10 +16,17 @@ KIT_HEAD = "rend1"
 KIT_WIDTH_LOSS = "0.056"
 KIT_CAP_EXTRA_LENGTH = "2.08"
 
-# Steering switches of the comparator: instance, gate net, rail its held level is taken from
+# Magic extracts each unit as one of the kit's fixed-width cells (res_xhigh_po_0p35 and so on),
+# which places the res_xhigh_po itself as x0
+KIT_FIXED_WIDTH_INSTANCE = "x0"
+
+# Steering switches of the comparator: gate net, drain net, rail its held level is taken from.
+# Both have their source on the hysteresis stack.
 COMPARATOR = "sentil_comparator"
 FIRST_STAGE_OUTPUT = "drain_n"
-STEERING = (("xm_hold_n", "stage2", "vss"), ("xm_hold_p", "out", "vdd"))
+HYSTERESIS = "hyst"
+STEERING = (("stage2", "drain_n", "vss"), ("out", "drain_p", "vdd"))
+PFET = re.compile(r"sky130_fd_pr__pfet_\w+")
 
 TOP_CELL = "sentil"
 DUT = "xdut"
@@ -182,63 +190,133 @@ class Hierarchy:
 
 # Kit resistors
 
+class KitResistor(NamedTuple):
+    """One res_xhigh_po instance: names and nodes in lower case, w and l as written, and the
+    path of its first head below the instance."""
+    cell: str
+    name: str
+    first: str
+    second: str
+    substrate: str
+    width: str
+    length: str
+    head: str
+
+    @property
+    def shorted(self):
+        return self.first == self.second
+
+
+def kit_model(words):
+    """The subcircuit of an X line if it is a res_xhigh_po in either form, else None."""
+    called = split_instance(words)[1].lower()
+    if is_kit_resistor(called):
+        return called
+    if called.startswith(KIT_RESISTOR):
+        raise NoiseError(f"{words[0]} calls {called}, which is no form of {KIT_RESISTOR} that the noise copy knows")
+    return None
+
+
 def kit_resistor(cell, words):
-    """(cell, instance, first node, second node, substrate node, w, l) of one res_xhigh_po line."""
-    nodes, _, params = split_instance(words)
+    """One res_xhigh_po line, as a schematic writes it (w and l) or as Magic extracts it (a
+    fixed-width cell and l)."""
+    nodes, called, params = split_instance(words)
     name = words[0].lower()
+    called = called.lower()
+    fixed = called != KIT_RESISTOR
     if cell is None:
         raise NoiseError(f"{name} sits outside any subcircuit")
     if len(nodes) != 3:
-        raise NoiseError(f"{name} has {len(nodes)} nodes, {KIT_RESISTOR} has 3")
+        raise NoiseError(f"{name} has {len(nodes)} nodes, {called} has 3")
+    if fixed and "w" in params:
+        raise NoiseError(f"{name} sets w on {called}, whose width is fixed")
     extra = sorted(key for key in params if key not in ("w", "l"))
     if extra:
         raise NoiseError(f"{name} sets {', '.join(extra)}, which the noise copy does not carry")
-    if "w" not in params or "l" not in params:
+    width = kit_resistor_width(called, params)
+    if width is None or "l" not in params:
         raise NoiseError(f"{name} gives no w or no l")
-    return (cell, name, *[node.lower() for node in nodes], params["w"], params["l"])
+    head = f"{KIT_FIXED_WIDTH_INSTANCE}.{KIT_HEAD}" if fixed else KIT_HEAD
+    return KitResistor(cell, name, *[node.lower() for node in nodes], width, params["l"], head)
 
 
 def kit_resistors(text):
     """Every res_xhigh_po instance of a netlist, as kit_resistor gives it."""
     found = []
     for _, _, words, head, inside in walk(statements(text)[1]):
-        if head.startswith("x") and split_instance(words)[1].lower() == KIT_RESISTOR:
+        if head.startswith("x") and kit_model(words):
             found.append(kit_resistor(inside, words))
     return found
+
+
+def check_against_schematics(resistors, schematics):
+    """Each block whose schematic holds res_xhigh_po units must hold some in the run's netlist.
+
+    schematics maps a block to its schematic's text. A block that comes without any would
+    otherwise lose the noise of its resistors without a word.
+    """
+    for cell, text in sorted(schematics.items()):
+        drawn = [resistor for resistor in kit_resistors(text) if resistor.cell == cell]
+        found = [resistor for resistor in resistors if resistor.cell == cell and not resistor.shorted]
+        if drawn and not found:
+            raise NoiseError(f"{cell} holds no {KIT_RESISTOR} that carries current in the run's netlist, "
+                             f"against {len(drawn)} in its schematic")
+
+
+def capacitor_lines(name, first, second, substrate, width, length):
+    """The kit's two parasitic capacitors of one res_xhigh_po, half its body to each end."""
+    cap_width = f"{{{width}-{KIT_WIDTH_LOSS}+2*sw_polycd}}"
+    cap_length = f"{{{length}+{KIT_CAP_EXTRA_LENGTH}}}"
+    return [f"x{name}_c0 {first} {substrate} {PARASITIC_CAP} w={cap_width} l={cap_length} m=0.5",
+            f"x{name}_c1 {second} {substrate} {PARASITIC_CAP} w={cap_width} l={cap_length} m=0.5"]
 
 
 def linear_lines(name, nodes, width, length, ohms):
     """A linear resistor of the operating-point value and the kit's two parasitic capacitors."""
     first, second, substrate = nodes
-    cap_width = f"{{{width}-{KIT_WIDTH_LOSS}+2*sw_polycd}}"
-    cap_length = f"{{{length}+{KIT_CAP_EXTRA_LENGTH}}}"
-    return [f"* {name} at its operating point",
-            f"r{name} {first} {second} {ohms:.10g}",
-            f"x{name}_c0 {first} {substrate} {PARASITIC_CAP} w={cap_width} l={cap_length} m=0.5",
-            f"x{name}_c1 {second} {substrate} {PARASITIC_CAP} w={cap_width} l={cap_length} m=0.5"]
+    return ([f"* {name} at its operating point", f"r{name} {first} {second} {ohms:.10g}"]
+            + capacitor_lines(name, first, second, substrate, width, length))
+
+
+def shorted_lines(name, nodes, width, length):
+    """A unit with both ends on one net, such as a layout's dummy: no resistor, since it carries no
+    current and makes no noise, and its capacitors only where its substrate is another net."""
+    first, _, substrate = nodes
+    lines = [f"* {name} has both ends on {first}: no current, no noise"]
+    if substrate.lower() != first.lower():
+        lines += capacitor_lines(name, first, first, substrate, width, length)
+    return lines
 
 
 def linearize(text, values):
     """The netlist with each res_xhigh_po instance made a linear resistor of values[(cell, instance)].
 
-    Every other line is kept as it is. An instance without a value, a value that is not a
-    positive finite number, or a value for an instance that is not there is an error.
+    A unit with both ends on one net takes no value and becomes shorted_lines. Every other line
+    is kept as it is. A unit that carries current without a value, a value that is not a positive
+    finite number, or a value for an instance that is not there or is shorted, is an error.
     """
     lines, found = statements(text)
     wanted = {(cell.lower(), name.lower()): ohms for (cell, name), ohms in values.items()}
     used = set()
     out = []
     for index, count, words, head, inside in walk(found):
-        if head.startswith("x") and split_instance(words)[1].lower() == KIT_RESISTOR:
-            cell, name, _, _, _, width, length = kit_resistor(inside, words)
+        if head.startswith("x") and kit_model(words):
+            resistor = kit_resistor(inside, words)
+            key = (resistor.cell, resistor.name)
             nodes = split_instance(words)[0]
-            if (cell, name) not in wanted:
-                raise NoiseError(f"no operating-point value for {name} in {cell}")
-            ohms = wanted[(cell, name)]
+            if resistor.shorted:
+                if key in wanted:
+                    raise NoiseError(f"{resistor.name} in {resistor.cell} has both ends on {resistor.first}, "
+                                     "so it takes no operating-point value")
+                out += shorted_lines(words[0], nodes, resistor.width, resistor.length)
+                continue
+            if key not in wanted:
+                raise NoiseError(f"no operating-point value for {resistor.name} in {resistor.cell}")
+            ohms = wanted[key]
             if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or ohms <= 0:
-                raise NoiseError(f"operating-point value of {name} in {cell} is {ohms!r}")
-            used.add((cell, name))
-            out += linear_lines(words[0], nodes, width, length, float(ohms))
+                raise NoiseError(f"operating-point value of {resistor.name} in {resistor.cell} is {ohms!r}")
+            used.add(key)
+            out += linear_lines(words[0], nodes, resistor.width, resistor.length, float(ohms))
             continue
         out += lines[index:index + count]
     stale = sorted(set(wanted) - used)
@@ -248,37 +326,61 @@ def linearize(text, values):
     return "\n".join(out) + "\n"
 
 
+# Steering switches
+
+def steering_switches(text):
+    """{gate net: instance} of the comparator's two steering switches, found by their terminals.
+
+    Magic renumbers the devices, so each switch is the one pfet of the comparator with its gate on
+    the gate net and a diffusion on hyst. Either diffusion may be written first, since Magic does
+    not keep the schematic's order of drain and source; the other one must be the drain net.
+    """
+    candidates = {gate: [] for gate, _, _ in STEERING}
+    for _, _, words, head, inside in walk(statements(text)[1]):
+        if inside != COMPARATOR or not head.startswith("x"):
+            continue
+        nodes, called, _ = split_instance(words)
+        nodes = [node.lower() for node in nodes]
+        if len(nodes) == 4 and PFET.fullmatch(called.lower()) and nodes[1] in candidates \
+                and HYSTERESIS in (nodes[0], nodes[2]):
+            candidates[nodes[1]].append((head, nodes))
+    switches = {}
+    for gate, drain, _ in STEERING:
+        found = candidates[gate]
+        if len(found) != 1:
+            names = ", ".join(name for name, _ in found) or "none"
+            raise NoiseError(f"{len(found)} pfets in {COMPARATOR} have the gate on {gate} and a diffusion on "
+                             f"{HYSTERESIS} ({names}), expected one steering switch")
+        name, nodes = found[0]
+        other = nodes[2] if nodes[0] == HYSTERESIS else nodes[0]
+        if other != drain:
+            raise NoiseError(f"{name} in {COMPARATOR} has its gate on {gate} and its drain on {other}, "
+                             f"expected {drain}")
+        switches[gate] = name
+    return switches
+
+
 def hold_steering(text, levels):
     """The comparator with its steering gates on fixed sources instead of out and stage2.
 
     levels maps each gate net to its voltage above the rail named in STEERING.
     """
+    held = {name: gate for gate, name in steering_switches(text).items()}
     lines, found = statements(text)
     out = []
-    held = set()
     for index, count, words, head, inside in walk(found):
         if inside == COMPARATOR and head == ".ends":
             out.append("* steering gates held at their levels above the falling trip")
-            for instance, gate, rail in STEERING:
+            for gate, _, rail in STEERING:
                 if gate not in levels:
                     raise NoiseError(f"no held level for {gate}")
                 out.append(f"vheld_{gate} held_{gate} {rail} dc {levels[gate]:.10g}")
-        if inside == COMPARATOR and head.startswith("x"):
-            match = [item for item in STEERING if item[0] == head]
-            if match:
-                _, gate, _ = match[0]
-                if len(words) < 3 or words[2].lower() != gate:
-                    found = words[2] if len(words) > 2 else "nothing"
-                    raise NoiseError(f"{head} has its gate on {found}, expected {gate}")
-                if count != 1:
-                    raise NoiseError(f"{head} spans continuation lines")
-                out.append(" ".join([words[0], words[1], f"held_{gate}"] + words[3:]))
-                held.add(head)
-                continue
+        if inside == COMPARATOR and head in held:
+            if count != 1:
+                raise NoiseError(f"{head} spans continuation lines")
+            out.append(" ".join([words[0], words[1], f"held_{held[head]}"] + words[3:]))
+            continue
         out += lines[index:index + count]
-    missing = sorted({instance for instance, _, _ in STEERING} - held)
-    if missing:
-        raise NoiseError(f"steering switches not found in {COMPARATOR}: {', '.join(missing)}")
     return "\n".join(out) + "\n"
 
 
@@ -416,15 +518,19 @@ def gain_peak(supply, output):
 
 
 def operating_values(log_values, resistors, hierarchy, supply, temperature=27.0):
-    """V/I of each res_xhigh_po at the operating point, checked against its hand value.
+    """V/I of each res_xhigh_po that carries current at the operating point, checked against its
+    hand value.
 
     Returns {(cell, instance): ohms}. log_values are the printed terminal voltages and the
-    current of each instance's first head.
+    current of each instance's first head. A unit with both ends on one net is left out.
     """
     values = {}
-    for cell, name, first, second, _, width, length in resistors:
-        nets = [hierarchy.net(cell, first), hierarchy.net(cell, second)]
-        current_name = f"@r.{hierarchy.path(cell, name)}.{KIT_HEAD}[i]"
+    for resistor in resistors:
+        if resistor.shorted:
+            continue
+        cell, name = resistor.cell, resistor.name
+        nets = [hierarchy.net(cell, resistor.first), hierarchy.net(cell, resistor.second)]
+        current_name = head_current(resistor, hierarchy)
         high, low, current = take(log_values, [f"v({nets[0]})", f"v({nets[1]})", current_name], "the operating point")
         for level in (high, low):
             if not -RAIL_MARGIN <= level <= supply + RAIL_MARGIN:
@@ -434,7 +540,7 @@ def operating_values(log_values, resistors, hierarchy, supply, temperature=27.0)
             raise NoiseError(f"{name} in {cell} carries no current")
         ohms = (high - low) / current
         try:
-            expected = hand_resistance(float(width), float(length), temperature, body_tc=False)
+            expected = hand_resistance(float(resistor.width), float(resistor.length), temperature, body_tc=False)
         except ValueError as error:
             raise NoiseError(f"{name} in {cell} has a size that is not a number") from error
         if not RESISTANCE_WINDOW[0] * expected <= ohms <= RESISTANCE_WINDOW[1] * expected:
@@ -444,13 +550,15 @@ def operating_values(log_values, resistors, hierarchy, supply, temperature=27.0)
     return values
 
 
+def head_current(resistor, hierarchy):
+    return f"@r.{hierarchy.path(resistor.cell, resistor.name)}.{resistor.head}[i]"
+
+
 def resistor_probes(resistors, hierarchy):
-    """print lines for the terminal voltages and head current of each res_xhigh_po."""
-    lines = []
-    for cell, name, first, second, _, _, _ in resistors:
-        lines.append(f"print v({hierarchy.net(cell, first)}) v({hierarchy.net(cell, second)}) "
-                     f"@r.{hierarchy.path(cell, name)}.{KIT_HEAD}[i]")
-    return lines
+    """print lines for the terminal voltages and head current of each res_xhigh_po that carries current."""
+    return [f"print v({hierarchy.net(resistor.cell, resistor.first)}) "
+            f"v({hierarchy.net(resistor.cell, resistor.second)}) {head_current(resistor, hierarchy)}"
+            for resistor in resistors if not resistor.shorted]
 
 
 # Noise split
