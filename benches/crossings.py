@@ -118,8 +118,8 @@ def plan(crossing_list, benches):
     return jobs
 
 
-# A 100 ms ramp is slower than the rising threshold's old 0.1 V/ms sweep, so it is held to the
-# limits of the specification's ramp rows here, outside CI.
+# The ramp rows stop at 10 ms. A 100 ms ramp is slower than every sweep of the ramp bench but its
+# quasi-static one, so it is held to the same limits here, outside CI.
 SLOW_RAMP_ROWS = """[[spec]]
 name = "ramp_100ms_held"
 figure = "ramp.held_pct"

@@ -30,6 +30,8 @@ xmp_bias_present bias_present startbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 
 xmn_bias_present bias_present bias_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense buffers
+* The bias_absent inverter is short, so it loads bias_present lightly when a dead core pulls it
+* down. It sees a slow edge only when the core comes back, once a start-up.
 xmp_supply_ok supply_ok supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_supply_ok supply_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp_bias_absent bias_absent bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
