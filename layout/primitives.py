@@ -93,9 +93,14 @@ class Drawing:
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                   layer=text[0], texttype=text[1]))
 
-    def diffusion_column(self, x_centre, y_bottom, width):
-        """Contacts of one source or drain, up to met1; returns the met1 pad's y extent."""
+    def diffusion_column(self, x_centre, y_bottom, width, end=None):
+        """Contacts of one source or drain, up to met1; returns the met1 pad's y extent.
+
+        With end (1 for the top, -1 for the bottom) the column has one contact, at that end.
+        """
         rows = cut_positions(y_bottom + 0.06, y_bottom + width - 0.06)
+        if end:
+            rows = rows[-1:] if end > 0 else rows[:1]
         for y in rows:
             self.square(LICON, x_centre, y, CUT)
             self.square(MCON, x_centre, y, CUT)
@@ -103,13 +108,14 @@ class Drawing:
                   rows[-1] + CUT / 2 + 0.1)
         return rows[0] - CUT / 2 - 0.06, rows[-1] + CUT / 2 + 0.06
 
-    def transistor(self, device, x, y, head_up, rail_y, channel, source=None, single_contact=False):
+    def transistor(self, device, x, y, head_up, rail_y, channel, source=None, single_contact=False, end_contact=()):
         """One single-finger device with its diffusion at (x, y); returns its outline.
 
         device is (model, w, l, drain, gate). The source is on the rail (vss for an nfet, vdd for a
         pfet) unless named. Terminals on the rail go to rail_y, the others onto their tracks. A
         single gate contact keeps the head of a 1 um gate clear of the source and drain straps,
-        which the full head of up to three contacts reaches.
+        which the full head of up to three contacts reaches. Columns of the nets in end_contact have
+        one contact, at the end towards their track or rail.
         """
         model, width, length, drain, gate = device
         rail = "vss" if model.startswith("nfet") else "vdd"
@@ -140,10 +146,16 @@ class Drawing:
                       cut_y + CUT / 2 + 0.06)
 
         # source and drain columns
+        def end(net):
+            if net not in end_contact:
+                return None
+            target = rail_y if net == rail else channel.edge(net, toward_row=False)
+            return 1 if target > y else -1
+
         source_x = x + 0.06 + CUT / 2
         drain_x = x + total - 0.06 - CUT / 2
-        source_pad = self.diffusion_column(source_x, y, width)
-        drain_pad = self.diffusion_column(drain_x, y, width)
+        source_pad = self.diffusion_column(source_x, y, width, end(source))
+        drain_pad = self.diffusion_column(drain_x, y, width, end(drain))
 
         # straps: to the rail, or onto a track
         # A dummy's gate pad joins its rail at full width, so no met1 notch is left beside the strap.

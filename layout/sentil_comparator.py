@@ -49,33 +49,47 @@ JOINED_BIAS = ["hyst_1", "hyst_2", "hyst_3", "hyst_4", "hyst_5"]
 JOINED_N = ["stage2_foot"]
 
 # routing tracks, from the row outwards
-# inp and inn are nearest the pair and run over it alone; out, stage2 and hold run over the
-# switches alone, and on the far side of the channel.
-CHANNEL_LOW = ["inp", "inn", "drain_p", "drain_n", "tail", "hyst", "pullup", "enable", "hold", "out", "stage2"]
-CHANNEL_HIGH = ["pbias", "tail", "hyst", "pullup", "stage2"]
+# The inputs and pbias run between their row's gate heads and its rail, where no strap of a
+# switching node crosses them. In the lower channel a vdd shield parts the pair from the tracks
+# above it, and out and stage2 run lowest, over the switches alone, to keep their straps short.
+INPUTS = ["inn", "inp"]
+GATES = ["pbias"]
+CHANNEL_LOW = ["vdd", "out", "enable", "stage2", "hold", "pullup", "drain_p", "drain_n", "hyst", "tail"]
+CHANNEL_HIGH = ["tail", "hyst", "pullup", "stage2"]
 LINKS = ["tail", "hyst", "pullup", "stage2"]
+
+# nets whose columns have one contact, at the track end
+# A full contact column beside a 4 um wide pbias gate adds about 0.35 fF to it, and 0.6 fF from
+# stage2 to pbias kicked VREF by 0.3% when the second stage came on. At nanoamperes the
+# diffusion's own resistance does not matter. hyst keeps full columns: it rises at release, and
+# its coupling to pbias takes back part of the kick.
+END_CONTACT = ["drain_p", "drain_n", "tail", "stage2", "pullup"]
 
 # well gap between the nfet and pfet halves of the lower band
 WELL_GAP = 3.0
 
 
-class Joined:
-    """Stands in for a row's channel: nets named here stop on their pads and are joined by a bar."""
+class Routes:
+    """Stands in for a row's channel: each net goes to the channel with its track, and nets named
+    in joined stop on their pads at y and are joined by a bar."""
 
-    def __init__(self, drawing, channel, nets, y):
+    def __init__(self, drawing, channels, joined=(), y=None):
         self.drawing = drawing
-        self.channel = channel
+        self.channels = channels
         self.y = y
-        self.pads = {net: [] for net in nets}
+        self.pads = {net: [] for net in joined}
+
+    def channel(self, net):
+        return next(channel for channel in self.channels if net in channel.y)
 
     def edge(self, net, toward_row):
-        return self.y if net in self.pads else self.channel.edge(net, toward_row)
+        return self.y if net in self.pads else self.channel(net).edge(net, toward_row)
 
     def connect(self, net, x):
         if net in self.pads:
             self.pads[net].append(x)
         else:
-            self.channel.connect(net, x)
+            self.channel(net).connect(net, x)
 
     def draw(self):
         for xs in self.pads.values():
@@ -97,9 +111,10 @@ def place(drawing, names, x, y, head_up, rail_y, channel):
     for name in names:
         device, source = DEVICES[name][:5], DEVICES[name][5]
         if name.endswith("dummy"):
-            outline = drawing.transistor(device, x, y, not head_up, rail_y, channel)
+            outline = drawing.transistor(device, x, y, rail_y > y, rail_y, channel)
         else:
-            outline = drawing.transistor(device, x, y, head_up, rail_y, channel, source=source, single_contact=True)
+            outline = drawing.transistor(device, x, y, head_up, rail_y, channel, source=source, single_contact=True,
+                                         end_contact=END_CONTACT)
         placed.append(outline)
         x = outline[2] + UNIT_GAP
     return placed
@@ -110,30 +125,39 @@ def build(path):
     rect = drawing.rect
 
     # vertical plan, from the lower rails up
+    # The pair and the bias row have their heads towards their rails, over the input and pbias
+    # tracks. The switches stand level with the top of the pair.
     rail_y = 0.0
     band_y = 1.2
-    tallest = max(DEVICES[name][1] for name in PAIR_ROW + MIRROR_ROW)
-    channel_low = Channel(drawing, CHANNEL_LOW, band_y + tallest + HEAD_GAP + 0.33 + 0.8, upward=True)
+    inputs = Channel(drawing, INPUTS, rail_y + 1.85, upward=False)
+    pair_y = inputs.y["inn"] + TRACK / 2 + 0.2 + HEAD_GAP + 0.33
+    pair_top = pair_y + DEVICES["inp"][1]
+    switch_y = pair_top - 0.2 - DEVICES["up"][1]
+    channel_low = Channel(drawing, CHANNEL_LOW, pair_top + 0.8, upward=True)
     channel_high_bottom = max(channel_low.y.values()) + 1.5
     channel_high_top = channel_high_bottom + (len(CHANNEL_HIGH) - 1) * TRACK_PITCH
     channel_high = Channel(drawing, CHANNEL_HIGH, channel_high_top, upward=False)
-    bias_y = channel_high_top + TRACK / 2 + 0.6 + HEAD_GAP + 0.33
-    vdd_y = bias_y + 4.0 + 1.2
+    bias_y = channel_high_top + TRACK / 2 + 0.8
+    gates = Channel(drawing, GATES, bias_y + 4.0 + HEAD_GAP + 0.33 + 0.2 + TRACK / 2, upward=True)
+    vdd_y = gates.y["pbias"] + TRACK / 2 + 0.7
 
     # bias row under the upper vdd rail
-    joined_bias = Joined(drawing, channel_high, JOINED_BIAS, bias_y + 2.0)
-    bias = place(drawing, BIAS_ROW, 0.0, bias_y, False, vdd_y, joined_bias)
+    routes_bias = Routes(drawing, (gates, channel_high), JOINED_BIAS, bias_y + 2.0)
+    bias = place(drawing, BIAS_ROW, 0.0, bias_y, True, vdd_y, routes_bias)
     bias_extent = drawing.implants(bias, PSDM)
     right = bias_extent[2]
 
     # lower band, right-aligned under the tail units: pfets on the right, nfets left of the well gap
     p_x = right - row_width(SWITCHES_P + PAIR_ROW)
     n_x = p_x - WELL_GAP - row_width(MIRROR_ROW + SWITCHES_N)
-    joined_n = Joined(drawing, channel_low, JOINED_N, band_y + 0.21)
-    band_n = place(drawing, MIRROR_ROW + SWITCHES_N, n_x, band_y, True, rail_y, joined_n)
-    band_p = place(drawing, SWITCHES_P + PAIR_ROW, p_x, band_y, True, rail_y, channel_low)
-    n_extent = drawing.implants(band_n, NSDM)
-    p_extent = drawing.implants(band_p, PSDM)
+    mirror = place(drawing, MIRROR_ROW, n_x, band_y, True, rail_y, channel_low)
+    routes_n = Routes(drawing, (channel_low,), JOINED_N, switch_y + 0.21)
+    switches_n = place(drawing, SWITCHES_N, mirror[-1][2] + UNIT_GAP, switch_y, True, rail_y, routes_n)
+    switches_p = place(drawing, SWITCHES_P, p_x, switch_y, True, rail_y, channel_low)
+    pair = place(drawing, PAIR_ROW, switches_p[-1][2] + UNIT_GAP, pair_y, False, rail_y,
+                 Routes(drawing, (inputs, channel_low)))
+    n_extent = drawing.implants(mirror + switches_n, NSDM)
+    p_extent = drawing.implants(switches_p + pair, PSDM)
 
     # ties, rails and wells
     # The lower vdd rail meets the upper one right of the rows.
@@ -144,6 +168,10 @@ def build(path):
     rect(NWELL, -1.0, bias_extent[1] - 0.5, right + 1.0, vdd_y + 0.9)
     rect(NWELL, p_x - 1.0, rail_y - 0.9, right + 1.0, p_extent[3] + 0.5)
 
+    # vdd shield over the pair, from the riser
+    channel_low.connect("vdd", right + 1.5)
+    channel_low.reach("vdd", pair[0][0])
+
     # links between the channels, near the middle of their devices, where neither channel has a strap
     for net in LINKS:
         ends = [x for channel in (channel_low, channel_high) for x in channel.span.get(net, ())]
@@ -153,17 +181,17 @@ def build(path):
         rect(MET1, x - STRAP / 2, channel_low.edge(net, True), x + STRAP / 2, channel_high.edge(net, True))
 
     # ports: inp and inn at the right end of their tracks, the others at the left end
-    for net, channel in (("inp", channel_low), ("inn", channel_low), ("hold", channel_low), ("out", channel_low),
-                         ("pbias", channel_high)):
+    for net, channel in (("inp", inputs), ("inn", inputs), ("hold", channel_low), ("out", channel_low),
+                         ("pbias", gates)):
         y = channel.y[net]
         low, high = channel.span[net]
         x = high - 0.2 if net in ("inp", "inn") else low - 0.4
         drawing.label(MET2, net, x, y - TRACK / 2, x + 0.6, y + TRACK / 2)
 
-    joined_bias.draw()
-    joined_n.draw()
-    channel_low.draw()
-    channel_high.draw()
+    routes_bias.draw()
+    routes_n.draw()
+    for channel in (inputs, channel_low, channel_high, gates):
+        channel.draw()
 
     drawing.write(path)
 
