@@ -196,6 +196,147 @@ the crossings run (``make crossings``, table in ``doc/crossings.rst``).
      - threshold_noise, which now reads R1 and R0 at about 0.47 mV and the comparator at about
        0.32 mV of a 1.19 to 1.24 mV total
 
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landing with sentil_core drawn, the model and the datasheet was read against the
+specification and the project, and run against held-out cases at the allowed crossings. Each
+serious case below has a run that fails on the landed design, or shows that it cannot run, and
+passes on the present one. All runs named here were made on 2026-12-23 with ``signoff sim`` at the
+corner given, on the landed commit and on the present tree. R22 and R23 go with the drawn macro
+and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The trim procedure powered the part up to 1.8 V at code 16, so a part whose code-16 rising
+       threshold lies near 1.8 V or above never released and could not be measured. The model's
+       record still counted such draws as trimmed.
+     - serious
+     - The trim search powers up to 1.98 V, the top of the supply range, for its measurements
+       (``sentil.trim.POWER_UP_LEVEL``), and so does the datasheet's procedure. The model fails a
+       draw whose rising threshold at code 16 and 27 C lies above that level, and the trim-yield
+       record counts those draws apart.
+     - ``tests/test_meter.py``: a part whose code-16 rising threshold is 1.85 V is refused at a
+       1.8 V power-up and trimmed to code 24 by the search. ``tests/test_model.py``: the same part
+       passes the model's trim at 1.98 V and fails at 1.8 V, and a 2.0 V part cannot start.
+       ``make trim-yield``, column "Cannot start".
+   * - R19
+     - The model's mismatch was never compared with transistors. Its draws gave 9.8 mV of VREF
+       sigma at 27 C against 13.3 mV over the core's eight samples.
+     - serious
+     - The reference's sources (pair, mirror ratios, R1, R0, EA offset) take 24 more samples of
+       the reference's own runs, 32 in all. A check run of 32 other seeds gives the transistors'
+       VREF spread, and the project row model_spread holds the ratio of the two between 0.8 and
+       1.25 at tt.
+     - model_spread. The model bench at tt read 11.23 mV over the model's draws against 11.13 mV
+       over the check run, a ratio of 1.008. The same parameters with the eight full samples alone
+       give 9.66 mV, a ratio of 0.868, which lies inside the band: the 13.3 mV the review quoted
+       is itself an eight-sample figure, and against 32 seeds the old model was 13% low, not 26%.
+       ``make trim-yield`` reruns the yield with the new spreads and states both.
+   * - R20
+     - Only the 0.3 to 0.8 nA pull-up raised absent (about 120 fF) once the core lost its current,
+       so the driver reported a dead core some 60 us late. collapse_fall emptied the core 218 us
+       before the crossing and read 0 us.
+     - serious
+     - The driver has its own sense node (R27), and collapse_fall now empties the core for 5 us
+       from 10 us before the part's own crossing. The project row collapse_report holds the time
+       from the collapse to reset asserted to 10 us.
+     - collapse_fall and collapse_report at every corner. On the landed driver the new bench read
+       65.2 us after the crossing at tt, 216.3 us at ss_cold and 16.1 us at ff_hot (reports of
+       75.2, 226.3 and 26.1 us). The present driver reads 0, 0.5 and 0 us, with reports of 3.8,
+       5.9 and 2.2 us.
+   * - R21
+     - ripple_no_toggle counted only full swings, so a dip of rst_n to half of VDD read 0 edges.
+     - minor
+     - The project row ripple_lowest holds the lowest rst_n under the ripple to 70% of VDD.
+     - ripple_lowest, 98.58 to 98.88% of VDD at the three corners.
+   * - R22
+     - The EA's devices sit at positions 3, 5, 7 and 9 of the core's rows, so each EA pair is split
+       by up to 66 um, and the layout document says every device is centred.
+     - minor
+     - Not built yet: each EA pair is split into two units about the rows' centre with the drawn
+       macro.
+     - LVS of sentil_core; doc/layout.rst.
+   * - R23
+     - The model has no noise of its own.
+     - minor
+     - Not built yet: the model bench takes each block's noise from its own .noise run, with the
+       drawn macro.
+     - model bench
+   * - R24
+     - The ramp bench took the rising threshold from a 0.1 V/ms sweep, which the comparator's delay
+       lifts by about 2.3 mV, so a 100 ms ramp released below the figure and held_pct read 100%.
+     - minor
+     - The rising threshold is taken again at 2 V/s through a window from 8 mV below the swept
+       figure to 2 mV above it, and a release below the window gives no figure. The crossings run
+       adds 100 ms ramps, held to the limits of the ramp rows.
+     - ramp rows; ``make crossings``. At tt the landed bench read held_pct 100% on a 100 ms ramp;
+       the present bench reads 3.1e-5% and a release of 45.6 us, with the rising threshold at
+       1.6367 V against 1.6396 V from the sweep.
+
+Review of the drawn-macro plan
+------------------------------
+
+The plan for drawing the remaining blocks and the macro was read against the specification, the
+plan, the limits files, signoff's documentation and the project. R26, R28 and R29 go with the
+macro and stand in ``signoff/pending`` under sentil_macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - A configuration that lists one block could not run its row: the trim bench and part.spice
+       included only the top level, which instantiates the other four blocks without defining
+       them.
+     - serious
+     - The command benches include the schematic of every block that the run's netlist does not
+       define (``sentil.bench.schematics_missing``), and part.spice includes every block's
+       schematic, whose copies signoff drops for the blocks it supplies.
+     - The rows of signoff/sentil_refres.toml, sentil_divider.toml and sentil_comparator.toml. On
+       the landed benches the trim bench of sentil_refres stopped with "unknown subckt" for
+       sentil_core.
+   * - R26
+     - The top level's 20 fF wire estimates are ideal capacitors, which the macro's LVS refuses.
+     - serious
+     - Not built yet: they move into a wire-load file with the macro.
+     - sentil_macro LVS
+   * - R27
+     - The bias-sense repair of R20 cannot reach 10 us on absent inside the budget, because absent
+       carries about 120 fF.
+     - serious
+     - The driver senses the core on a node of its own, bias_sense, pulled up by a w = 1, l = 4
+       mirror of the vlow string current (0.8 to 2.5 nA) and pulled down by two M1 units on r1n
+       (4 to 6 nA while the core runs). A starved inverter turns it into bias_present. absent
+       serves the start-up alone.
+     - collapse_fall, collapse_report; iq_typ, with the driver at 5.4 nA at tt against 3.1 nA
+       before.
+   * - R28
+     - Only monitor_corners would see the wiring between blocks, and absent, r1p and startbias
+       cross the macro under no routing rule.
+     - serious
+     - Not built yet: project rows on the macro's flat extraction and shielded routing.
+     - sentil_macro
+   * - R29
+     - An integrator needs a Liberty and a Verilog view whose pins match the LEF, and antenna
+       figures on the trim pins.
+     - serious
+     - Not built yet: views written at build time with the macro.
+     - sentil_macro
+
 Changes to the plan
 -------------------
 
@@ -255,7 +396,18 @@ review.
        The row keeps the nominal part inside the middle of the trim range, so a slip in the
        divider or the reference shows before it eats the room left for mismatch.
      - model_agreement, untrimmed_centre
-   * - Global ``reltol=1e-4 trtol=3`` beside gear and ``vntol=1e-5``
+   * - Global ``reltol=1e-4 trtol=1`` beside gear and ``vntol=1e-5``
      - A fast start-up at tt, 0 C and a switching edge at ff_hot, each with one mismatch draw,
        threw a res_xhigh_po body into its negative-resistance region (Design failures, Benches).
      - vth_fall_trimmed
+   * - sentil_driver has the port r1n in place of absent
+     - The driver senses the core on a node of its own, pulled down by M1 units on r1n (R20,
+       R27), and absent serves the start-up alone.
+     - collapse_fall, collapse_report, dead_start
+   * - The comparator's input pair and mirror load are two units a side, placed ABBA
+     - The drawn comparator matches them about the row's centre, and each unit has its own
+       mismatch draw.
+     - hysteresis on the extracted comparator; LVS
+   * - The drawn blocks' schematics carry no estimated wire loads
+     - Their extractions carry the wiring, and the whole monitor simulates them in every row.
+     - LVS of each drawn block

@@ -135,6 +135,27 @@ Release near 200 us after the start-up repair
    18 × 18 um, and rst_n now rises 104 to 148 us after the start of a 10 us ramp to 1.98 V at
    the crossings (dev decks).
 
+Dead core reported 65 us late
+   The bias sense read the start-up's absent node, which carries about 120 fF and is pulled up by
+   only 0.3 to 0.8 nA. With the core emptied for 5 us just 10 us before a 1 V/ms crossing, reset
+   came 65.2 us after the crossing at tt, 216.3 us at ss_cold and 16.1 us at ff_hot (collapse
+   bench, ``signoff sim`` on the landed driver). The driver now senses the core on a small node of
+   its own, bias_sense, between a startbias mirror and M1 units on r1n.
+
+Sense mirror beating the M1 unit at ff_hot
+   The first bias_sense pull-up was a pfet of w = 0.42, l = 2 um from startbias. The narrow-width
+   shift of a 0.42 um pfet against the diode's 4 um units moved its ratio from 1:23 at ss_cold to
+   1:6 at ff_hot, where it carried 4.5 nA against 3.1 nA in the M1 unit. bias_sense sat at 1.87 V
+   with the core running, so reset was never released at ff_hot. The pull-up is now w = 1 um,
+   whose ratio stays within 1:23 to 1:34 (DC runs of the mirror alone at the three corners).
+
+Dead core reported in 13 us at ss_cold
+   With one M1 unit and a w = 1, l = 8 pull-up of about 0.4 nA at ss_cold, bias_sense took 8.4 us
+   to reach 0.2 V and reset came 13 us after the collapse. A wider first-stage nfet only added
+   gate load. Two M1 units against a w = 1, l = 4 pull-up keep the 2.5:1 ratio at ff_hot and
+   report a dead core in 2.2 to 5.9 us, and the first stage is a starved inverter that draws
+   nothing while the core runs.
+
 Layout
 ------
 
@@ -155,6 +176,32 @@ EA inputs side by side
 Notch at the dummy gate pads
    The dummy gate pads left a 0.09 um met1 notch beside their rail strap. They now join the rail
    at full width.
+
+Met1 spacing at the divider's diodes
+   The first startbias diode's source strap sat 0.055 um from the upper leg's vdd strap, both on
+   vdd but separate shapes, which broke met1.2 in both DRC decks. The diodes moved 0.4 um right.
+
+vdd shorted to the trim bits in the lower-leg fault
+   With one double unit left out of the lower leg, the main array came out 2 um shorter and the
+   upper leg's vdd strap ran under the switch row, shorting vdd to the bit tops (LVS of the
+   faulted copy). The main array now keeps its right end beside the switches whatever the counts.
+
+Floating dummy seen only in simulation
+   The vlow array's left dummy took vss through the via of the main array's left dummy at the
+   same x. With the arrays no longer starting at one x it floated. LVS passed, because netgen
+   drops shorted dummies, but the model bench hit a singular matrix and read VREF at 0.363 V.
+   That dummy now gets its own via whenever the two left dummies differ in x.
+
+Comparator's switching kicking VREF through pbias
+   With the first comparator layout, ref_startup at ff_hot after a 10 us ramp read 75.5 us,
+   against 30.6 us for the schematic. The kick after hold fell peaked at 1.33% of VREF, against
+   0.97% for the schematic, so the 1% settling was taken after it. Removing the couplings into
+   inn and inp one at a time left the kick at 1.32%. It came through pbias instead: stage2's and
+   pullup's drain straps crossed the pbias track, and their full contact columns ran beside their
+   own pbias gates (0.61 and 0.57 fF). The switches' long straps also put 8.7 fF on out, which
+   kept pullup low for longer. pbias and the inputs now run between their rows' heads and rails,
+   those drains have one contact at their track end, and the switches sit level with the pair
+   under short out and stage2 tracks. The kick is 0.96% and the figure 30.5 us.
 
 Benches
 -------
@@ -212,6 +259,41 @@ Resistor model running away at ff_hot, with reltol alone
    never with ``trtol=3``, ``trtol=1``, ``reltol=1e-5`` or ``gmin=1e-11`` added. We took
    ``trtol=3``, which tightens the step control where the trouble starts.
 
+Resistor model running away on the extracted R0, with trtol=3
+   With sentil_refres extracted, the model bench lost mismatch sample 2 at ff_hot: in the
+   comparator's fast pass at 27 C, as the comparator switched at 4.091 ms, VREF went to −1.1 kV
+   and the block run reported a comparator that never trips. The replay of that deck ran away
+   again with the settings of the time, and not with ``trtol=1``, ``reltol=1e-5``, ``gmin=1e-11``
+   or a 5 us maximum step. We took ``trtol=1`` for every run, which only tightens the step
+   control, and the block runs now stop with the runaway named when VREF leaves the rails.
+
+Rising threshold lifted by its sweep
+   The ramp bench took the rising threshold from a 0.1 V/ms sweep, which the comparator's delay
+   lifted by 2.9 mV at tt. On a 100 ms ramp rst_n then released below that figure and held_pct
+   read 100% of VDD, though the release was clean. The threshold is now taken again at 2 V/s
+   through a 10 mV window, slower than any judged ramp.
+
+Block configurations without the other blocks
+   A configuration that lists one block hands the benches a netlist with that block alone. The
+   trim bench and part.spice included only the top level, so ngspice stopped on the first block
+   the top level instantiates ("unknown subckt" for sentil_core). The command benches now include
+   the schematic of every block the netlist does not define, and part.spice includes every
+   block's schematic, whose copies signoff drops for the blocks it supplies.
+
+Model and noise benches on a split input pair
+   Once the comparator's input pair was split into two units a side, the model bench's block
+   decks looked for one device named xm_inn and stopped. They now load each block's input node
+   with every unit of the input device.
+
+Noise bench on extracted blocks
+   On the extracted comparator the noise bench stopped with "steering switches not found",
+   because it looked the switches up by their schematic names and Magic renumbers devices. It now
+   finds them by their terminals. Read from the code, the same bench would also have left the
+   extracted resistors, which Magic writes as the kit's fixed-width cell
+   sky130_fd_pr__res_xhigh_po_0p35, as behavioural bodies with no noise and without an error. It
+   now takes both forms and stops when a block that has resistors in its schematic has none in
+   the netlist.
+
 Model and noise
 ---------------
 
@@ -250,3 +332,10 @@ DC sweep of the monitor falling off its branch
    above the real trip, because a hysteretic comparator has two DC solutions there. The noise
    bench sweeps a copy with the steering gates held at their levels from just before the falling
    trip, where the first stage is a linear amplifier.
+
+VREF spread from eight samples
+   The model drew its reference mismatch from eight samples, which gave 9.66 mV of VREF sigma at
+   27 C and tt against 11.13 mV over 32 fixed seeds of the core on transistors. The reference's
+   sources now take 32 samples, and the draws give 11.23 mV. The comparator's offset and
+   hysteresis still come from eight samples, because the comparator takes most of a sample's run
+   time.

@@ -573,9 +573,20 @@ def at(wave, time, name):
     return float(np.interp(time, wave["time"], wave[name]))
 
 
+def check_rails(wave, where):
+    """VREF beyond the rails means a resistor body ran into its negative-resistance region."""
+    vref = np.asarray(wave["v(vref)"])
+    outside = (vref < -NODE_MARGIN) | (vref > SUPPLY + NODE_MARGIN)
+    if outside.any():
+        first = int(np.argmax(outside))
+        raise SimulationError(f"{where}: VREF reaches {vref[first]:.4g} V at {wave['time'][first] * 1e3:.4f} ms, "
+                              "beyond the rails: the resistor model ran away")
+
+
 def ramp_trips(path, corners, turn, where):
     """Falling and rising trips of one ramp run, down until turn and up after it."""
     wave = read_wrdata(path, WAVE_SIGNALS, stop=corners[-1][0])
+    check_rails(wave, where)
     fall = crossing(between(wave, SETTLE, turn), "fall", SUPPLY, f"{where}, falling")
     rise = crossing(between(wave, turn, corners[-1][0]), "rise", SUPPLY, f"{where}, rising")
     return wave, fall, rise

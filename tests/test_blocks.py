@@ -163,6 +163,18 @@ def test_comparator_that_never_trips_raises(tmp_path):
         coarse(folder)
 
 
+def test_comparator_with_a_runaway_resistor_raises(tmp_path):
+    folder = comparator_folder(tmp_path)
+    path = folder / "comparator_fast_27.txt"
+    rows = path.read_text().splitlines()
+    # VREF thrown to -1.1 kV from the middle of the run on, as a runaway res_xhigh_po body does
+    middle = len(rows) // 2
+    broken = rows[:middle] + [" ".join(row.split()[:3] + ["-1125.55"]) for row in rows[middle:]]
+    path.write_text("\n".join(broken) + "\n")
+    with pytest.raises(SimulationError, match="fast pass at 27 C: VREF reaches -1126 V .* the resistor model ran away"):
+        coarse(folder)
+
+
 def test_comparator_garbled_wave_raises(tmp_path):
     folder = comparator_folder(tmp_path)
     path = folder / "comparator_0.txt"
