@@ -267,6 +267,14 @@ Resistor model running away on the extracted R0, with trtol=3
    or a 5 us maximum step. We took ``trtol=1`` for every run, which only tightens the step
    control, and the block runs now stop with the runaway named when VREF leaves the rails.
 
+Operating point thrown out of range on the extracted R0
+   The next sign-off run lost mismatch sample 5 at ff_hot in the model bench's core run. On its
+   way to a correct operating point at 70 C, ngspice's gmin stepping threw one resistor body of
+   the extracted R0 string out of range ("1.49125e+184, 2 out of range for ^") and reported it as
+   an error, which voids the run. Every sample's and the check run's core decks now start from a
+   ``.nodeset`` at the nominal solution, core nodes and R0 and R1 inner nodes alike. The replay
+   then needs no gmin stepping, and VREF agrees with the stepped solution within 15 uV.
+
 Rising threshold lifted by its sweep
    The ramp bench took the rising threshold from a 0.1 V/ms sweep, which the comparator's delay
    lifted by 2.9 mV at tt. On a 100 ms ramp rst_n then released below that figure and held_pct

@@ -161,7 +161,27 @@ def supply_lines(level):
             f"rsupply supply vdd {SUPPLY_RESISTANCE:g}"]
 
 
-def reference_deck(includes, nodes):
+def start_lines(start):
+    """A .nodeset at a known solution, so that a sample's operating points start beside it.
+
+    From zero, Newton threw a resistor body of one mismatch sample out of range at ff_hot on its
+    way to the same solution, which ngspice reports as an error.
+    """
+    if not start:
+        return []
+    return ["", "* start from the nominal solution",
+            ".nodeset " + " ".join(f"v({net})={value:.10g}" for net, value in start.items())]
+
+
+def reference_start(reference, nodes):
+    """Nodeset values from the nominal core at one temperature, its low supply."""
+    start = {net: reference[net] for net in ("r1p", "r1n", "nbias", "pbias")}
+    start["vref"] = reference["vref"][0]
+    start.update({f"xrefres.{node}": reference["inner"][node] for node in nodes})
+    return start
+
+
+def reference_deck(includes, nodes, start=None):
     body = supply_lines(f"{SUPPLY:g}") + ["",
             "* core and resistors as in the top level, ammeters in series with R1 and R0",
             "xcore vdd 0 r1p r1n vref pbias pbias nbias startbias absent sentil_core",
@@ -175,6 +195,7 @@ def reference_deck(includes, nodes):
     body += ["", "* comparator input gate on vref", gate_load("xload_inn", "vref", "vdd"), "",
              "* wire load"]
     body += wire_caps(["r1p", "r1n", "vref", "pbias", "nbias", "startbias", "absent", "vtap", "vlow"])
+    body += start_lines(start)
 
     inner = probe(nodes, "xrefres")
     steps = []
@@ -463,7 +484,8 @@ def parse_reference(lines, nodes, tolerance=VREF_TOLERANCE):
                                "vref": [point["v(vref)"] for point in points],
                                "i1": low["i(vr1)"], "i5": low["i(vr0)"],
                                "r1p": low["v(r1p)"], "r1n": low["v(r1n)"],
-                               "nbias": low["v(nbias)"], "pbias": low["v(pbias)"]}
+                               "nbias": low["v(nbias)"], "pbias": low["v(pbias)"],
+                               "inner": {node: low[f"v(xrefres.{node})"] for node in nodes}}
     return result
 
 
@@ -677,8 +699,9 @@ class Runner:
 def simulate_reference(runner, includes, netlist, tolerance, nominal=None):
     """Core, mirror and pair runs, the reference's part of the model, by temperature."""
     reference_nodes = resistor_nodes(netlist, "sentil_refres")
-    reference = parse_reference(runner.run("reference", reference_deck(includes, reference_nodes)), reference_nodes,
-                                tolerance)
+    start = None if nominal is None else reference_start(nominal[CHECK_TEMPERATURE]["reference"], reference_nodes)
+    reference = parse_reference(runner.run("reference", reference_deck(includes, reference_nodes, start)),
+                                reference_nodes, tolerance)
     mirror = parse_mirror(runner.run("mirror", mirror_deck(includes, reference)))
     if nominal is None:
         currents = pair_currents(reference, mirror)
@@ -763,9 +786,10 @@ def simulate(folder, header, netlist, corner, seeds=SEEDS, reference_seeds=REFER
 
     check = []
     nodes = resistor_nodes(netlist, "sentil_refres")
+    start = reference_start(nominal[CHECK_TEMPERATURE]["reference"], nodes)
     for seed in check_seeds:
         runner, copy = sample_runner(folder, seed, header_text, program)
-        reference = parse_reference(runner.run("reference", reference_deck([copy, netlist], nodes)), nodes,
+        reference = parse_reference(runner.run("reference", reference_deck([copy, netlist], nodes, start)), nodes,
                                     SAMPLE_VREF_TOLERANCE)
         check.append({"seed": seed, "vref": reference[CHECK_TEMPERATURE]["vref"][0]})
     if progress and check_seeds:

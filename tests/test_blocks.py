@@ -30,11 +30,26 @@ def test_reference_good():
     result = reference()
     assert sorted(result) == [0, 27, 70]
     at_27 = result[27]
-    assert sorted(at_27) == ["i1", "i5", "nbias", "pbias", "r1n", "r1p", "vdd", "vref"]
+    assert sorted(at_27) == ["i1", "i5", "inner", "nbias", "pbias", "r1n", "r1p", "vdd", "vref"]
     assert at_27["vdd"] == [1.62, 1.70]
     assert at_27["vref"] == pytest.approx([0.300668808, 0.300665807], abs=1e-8)
     assert at_27["i1"] == pytest.approx(1.52157e-08, rel=1e-5)
     assert at_27["r1n"] == pytest.approx(0.28795035, abs=1e-8)
+    assert sorted(at_27["inner"]) == sorted(REFERENCE_NODES)
+
+
+def test_sample_starts_from_the_nominal_solution():
+    nominal = reference()[27]
+    start = blocks.reference_start(nominal, REFERENCE_NODES)
+    assert start["vref"] == nominal["vref"][0]
+    assert start["r1n"] == nominal["r1n"]
+    assert len(start) == 5 + len(REFERENCE_NODES)
+    text = blocks.reference_deck(["header.spice", "cells.spice"], REFERENCE_NODES, start)
+    nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1
+    assert f"v(vref)={nominal['vref'][0]:.10g}" in nodeset[0]
+    assert f"v(xrefres.{REFERENCE_NODES[0]})=" in nodeset[0]
+    assert ".nodeset" not in blocks.reference_deck(["header.spice", "cells.spice"], REFERENCE_NODES)
 
 
 @pytest.mark.parametrize("name", ["blocks_reference_missing.log", "blocks_reference_garbled.log"])
