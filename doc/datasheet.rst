@@ -26,12 +26,13 @@ Block diagram
      │       │        │ R1, R0       │ │        │      │                │
      │       │        └──────────────┘ │        │      └── vref         │
      └───────┼──────── inp ────────────┼────────┘                       │
-             └──────── vlow ───────────┴──── pbias, nbias, absent ──────┘
+             └──────── vlow ───────────┴──── pbias, nbias, r1n, startbias ┘
 
    trim0..trim4 ──► sentil_divider
 
-sentil_core is drawn and simulated from the extraction of its layout; the other blocks are
-simulated from their schematics with estimated wire loads.
+sentil_core, sentil_refres, sentil_divider and sentil_comparator are drawn and simulated from the
+extraction of their layouts. sentil_driver is not drawn yet and is simulated from its schematic
+with estimated wire loads.
 
 Pins
 ----
@@ -51,9 +52,10 @@ Electrical characteristics
 Over tt (1.8 V, 27 C), ss_cold (ss, 1.55 V, 0 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 70 C, low), with 10 mismatch samples per corner for the threshold and 5 for the whole
 monitor. The table is written by ``doc/results.py`` from the sign-off run it names, and its
-column "Simulated on" says whether a figure comes from the extracted core, the schematic or the
-model. signoff labels every whole-monitor row "on the schematic", because the blocks other than
-sentil_core are schematic.
+column "Simulated on" says which blocks each figure simulates from their extraction and whether it
+comes from the model. signoff labels every whole-monitor row "on the schematic", because
+sentil_driver is still schematic. The rows marked with a block's name come from that block's own
+configuration, with that block extracted and the others schematic.
 
 .. include:: results.rst
 
@@ -67,8 +69,10 @@ Operation
 On a rising supply, rst_n is held low while any of four conditions holds: VDD is below the
 supply-low trip near 1.25 V, the reference core carries no current, the start-up delay has not run
 out, or the comparator sees VDD below its rising threshold. The core's start-up circuit holds its
-node absent high with a small current mirrored from the vlow string, so a dead core is kicked and
-reported whatever the leakage, and the driver reads the same node. The delay is charged from the
+node absent high with a small current mirrored from the vlow string, so a dead core is kicked
+whatever the leakage. The driver senses the core on a node of its own, pulled up by another
+mirror of the string current and pulled down by two M1 units on r1n, so it reports a core without
+current within a few microseconds. The delay is charged from the
 core's bias current into a MIM capacitor once the core runs, so VREF has settled before the
 comparator is trusted. Until the delay runs out the comparator is held in its low state, so a
 supply that stops inside the hysteresis band after power-up keeps reset asserted.
@@ -139,8 +143,10 @@ trim pin tied high shorts its segment of the divider's upper leg, so the thresho
 
 On the tester:
 
-1. Hold the part at 27 ± 1 C with the trim pins driven to code 16. Power it up to 1.8 V and wait
-   at least 420 us, until rst_n is released.
+1. Hold the part at 27 ± 1 C with the trim pins driven to code 16. Power it up to 1.98 V, the top
+   of the supply range, and wait at least 420 us, until rst_n is released. A part that needs one
+   of the top codes has its code-16 rising threshold near 1.8 V or above, so a power-up to 1.8 V
+   would leave it in reset. Power up to 1.98 V for every measurement of the search.
 2. Lower VDD at 1 V/ms to about 25 mV above the expected threshold, then at 40 mV/ms or slower
    until rst_n falls below 30% of VDD. The supply at that moment is the falling threshold at that
    code. At 40 mV/ms the comparator and deglitch delay cost under 1 mV.
@@ -154,15 +160,22 @@ On the tester:
 
 This is the search the trim bench runs on transistors (``sentil.trim.search``, doc/trim.rst), and
 the one the model runs over 10,000 mismatch draws per corner (``make trim-yield``, doc/trim_yield.rst,
-run of 2026-12-23). In that record every one of the 30,000 draws met 1.5795 to 1.6605 V at 0 and
-70 C after the trim at 27 C; the trimmed thresholds spanned 1.5977 to 1.6417 V. Codes 0 to 25 were
-chosen, centred near 14 at tt, 13 at ss_cold and 17 at ff_hot. One draw at ss_cold found 1.62 V
-above its code-0 threshold, and that end code still landed inside the limits.
+run of 2026-12-23 from the parameters of that day's sign-off run). The model's reference spread now
+agrees with transistors: its draws give a VREF sigma at 27 C of 11.4 to 11.6 mV, against 10.6 to
+10.8 mV over a 32-seed run of the core on transistors, a ratio of 1.07 at each corner (model_spread,
+1.05 in the sign-off run, which draws with another seed). No draw had its code-16 rising threshold above 1.98 V, so every draw could
+start; the highest was 1.9502 V at ff_hot. At tt and ff_hot every draw met 1.5795 to 1.6605 V at 0
+and 70 C after the trim at 27 C. At ss_cold 9,999 of 10,000 did: four draws found 1.62 V above
+their code-0 threshold, and one of them, draw 3076, read 1.5769 V at 0 C, under the lower limit.
+The nominal part at ss_cold sits 4.6% low at code 16 (untrimmed_centre, 1.546 V), so the top of
+the trim range is nearer there. Codes 0 to 27 were chosen, most often 14 at tt, 13 at ss_cold and
+17 at ff_hot.
 
 .. figure:: trim_yield.png
 
    Trimmed falling threshold at 0 and 70 C over 10,000 draws per corner (model, ``make
-   trim-yield``, run of 2026-12-23). The dashed lines are the specification's limits.
+   trim-yield``, run of 2026-12-23 on the sign-off run of the same day). The dashed lines are the
+   specification's limits.
 
 .. figure:: trim_codes.png
 
@@ -184,7 +197,10 @@ Threshold model
 ``sentil/model.py`` computes the falling threshold from the design equations,
 VDD_fall = (VREF + Vos − Vh/2)·(R_top(code) + R_bot)/R_bot, with VREF from the ΔVth equation. Its
 parameters come from short runs of the blocks at each corner and at 0, 27 and 70 C, and its
-mismatch spreads from eight fixed-seed samples of the same runs (doc/model.rst). The model bench
+mismatch spreads from fixed-seed samples of the same runs: 32 for the reference's sources and
+eight for the comparator and the divider (doc/model.rst). A check run of 32 other seeds of the core
+on transistors gives the VREF spread that the model's draws must match, within 0.8 to 1.25 at tt
+(model_spread). The model bench
 compares it with the whole monitor on transistors at the trim code and four codes either side;
 model_agreement in the table above is the largest distance.
 
@@ -204,36 +220,74 @@ Start-up and reset under faults
 The start-up circuit watches M1's current through three M1 units on the node absent, which a
 mirror of the vlow string current pulls up. The string current is set by resistors, so it is there
 before the core carries any current, at every corner and temperature. A dead core therefore raises
-absent, which kicks current into the M2 gate, and the driver reads the same node and holds rst_n
-asserted. Two rows of our own check this on the drawn core at every corner: dead_start starts the
-core from no current at a steady supply, and collapse_fall empties the core after release and
-then runs the 1 V/ms fall.
+absent, which kicks current into the M2 gate. absent carries about 120 fF, so the driver does not
+read it. Its own bias sense is a node of a few femtofarads between a w = 1 um mirror of the string
+current (0.8 to 2.5 nA) and two M1 units on r1n (4 to 6 nA while the core runs), and a starved
+inverter turns it into the driver's bias-present signal. Three rows of our own check this at every
+corner: dead_start starts the core from no current at a steady supply, collapse_fall empties the
+core for 5 us from 10 us before the part's own crossing on the 1 V/ms fall, and collapse_report
+holds the time from that collapse to reset asserted to 10 us.
 
 Resistor temperature coefficient
 --------------------------------
 
 ngspice drops the temperature coefficient of res_xhigh_po's body, so sign-off sees none.
 ``make silicon-tc`` writes the kit's tc1 and tc2 onto every body and reruns the reference and the
-one-point trim at tt, ss_cold and ff_hot (doc/silicon_tc.rst, run of 2026-12-22, nominal devices,
-schematic netlists). With the TC, the trimmed threshold moves by 7.1 to 11.5 mV from 27 C to 70 C
-and by −1.8 to −4.3 mV from 27 C to 0 C, against −3.2 to +3.3 mV without it, and stays within 1.6056
-to 1.6362 V, inside the specification's 1.5795 to 1.6605 V. The drift at 70 C is above the 7 mV
+one-point trim at tt, ss_cold and ff_hot (doc/silicon_tc.rst, run of 2026-12-23, nominal devices,
+schematic netlists). With the TC, the trimmed threshold moves by 7.1 to 11.6 mV from 27 C to 70 C
+and by −1.8 to −4.3 mV from 27 C to 0 C, against −3.1 to +3.3 mV without it, and stays within 1.6051
+to 1.6390 V, inside the specification's 1.5795 to 1.6605 V. The drift at 70 C is above the 7 mV
 budgeted for it at tt and ff_hot. I1 with the TC reaches 20.7 nA at ff_hot, 70 C, outside the
 start-up bench's ±30% window, so that bench gives no settling time there.
 
 Layout
 ------
 
+Four blocks are drawn, each by a short gdstk script of its own under ``layout/`` on one small
+module of drawing primitives, and each is clean in Magic's and KLayout's DRC and matches its
+schematic in netgen LVS (doc/layout.rst). Every row of the whole monitor simulates their
+extractions, and each block's own configuration runs one row of the specification with that
+block extracted.
+
++-------------------+---------------+------------+----------------------------------------------+
+| Block             | Size (um)     | Area (um²) | Matching                                     |
++===================+===============+============+==============================================+
+| sentil_core       | 237 x 30.6    | 7,255      | ΔVth pair and mirror in common centroid,     |
+|                   |               |            | dummies at both row ends                     |
++-------------------+---------------+------------+----------------------------------------------+
+| sentil_refres     | 44.0 x 81.1   | 3,568      | R1 and R0 interleaved about one centre,      |
+|                   |               |            | dummies at both ends and in the middle       |
++-------------------+---------------+------------+----------------------------------------------+
+| sentil_divider    | 100.2 x 184.1 | 18,441     | legs and trim bits mirrored about the        |
+|                   |               |            | array's centre, vlow string apart            |
++-------------------+---------------+------------+----------------------------------------------+
+| sentil_comparator | 135.5 x 30.8  | 4,165      | input pair and mirror load ABBA, with        |
+|                   |               |            | dummies                                      |
++-------------------+---------------+------------+----------------------------------------------+
+
 .. figure:: sentil_core_layout.png
 
-   sentil_core as drawn by ``layout/sentil_core.py``, 237 × 30.6 um. The pair row (M1, M2, MA1,
-   MA2) is at the bottom and the mirror row (M3, M4, M5, MA3, MA4) at the top, both in common
-   centroid with dummies at both ends, with the start-up devices at their right ends and the
-   three MIM capacitors right of the rows (``python3 layout/plot_layout.py``).
+   sentil_core, 237 × 30.6 um: the pair row (M1, M2, MA1, MA2) at the bottom, the mirror row (M3,
+   M4, M5, MA3, MA4) at the top, the start-up devices at their right ends and the three MIM
+   capacitors right of the rows.
 
-The core is clean in Magic's and KLayout's DRC, matches its schematic in netgen LVS, and every row
-of the whole monitor simulates its extraction. The other blocks are not drawn yet and are
-simulated from their schematics with estimated wire loads.
+.. figure:: sentil_refres_layout.png
+
+   sentil_refres, 44.0 × 81.1 um: 40 units of R1 and R0 and three dummies in one row.
+
+.. figure:: sentil_divider_layout.png
+
+   sentil_divider, 100.2 × 184.1 um: the main array of 91 units at the bottom, the vlow string
+   folded above it, and the trim switches and startbias diodes at the right.
+
+.. figure:: sentil_comparator_layout.png
+
+   sentil_comparator, 135.5 × 30.8 um: the mirror row, switches and input pair in the lower band,
+   and the twelve pbias units in the bias row at the top.
+
+The pictures come from ``python3 layout/plot_layout.py``. sentil_driver is not drawn yet, and the
+five blocks are not yet placed in one macro, so the wiring between blocks is still the top level's
+20 fF estimate on each net.
 
 Corners beyond sign-off
 -----------------------
@@ -252,13 +306,14 @@ What is not simulated or only estimated
 - The resistor TC is only in ``make silicon-tc``, on the schematic with nominal devices.
 - The noise is an estimate from ``.noise`` at one operating point, at code 16, with nominal
   devices, no 1/f noise in the poly resistors and no periodic or large-signal noise.
-- The trim yield and code distribution come from the model, whose mismatch spreads rest on eight
-  samples per corner. Its draws give an untrimmed VREF spread of 9.8 mV at 27 C against 13.3 mV
-  over the core's own eight samples, so the untrimmed spread and the code distribution are likely
-  narrower than silicon's; the trimmed yield depends on the temperature drift per draw, not on the
-  untrimmed spread, as long as the codes stay in range.
-- Only sentil_core is drawn. The divider, comparator and driver are simulated from their
-  schematics with estimated wire loads, and the whole monitor has no layout.
+- The trim yield and code distribution come from the model. Its reference sources rest on 32
+  samples per corner and agree with a 32-seed transistor run, but the comparator's offset and
+  hysteresis rest on eight.
+- sentil_driver is simulated from its schematic with estimated wire loads, and the wiring between
+  blocks is the top level's 20 fF estimate on each net, since the macro is not drawn yet.
+- The comparator's kick on VREF when its hold falls is 0.97% of VREF on the schematic, against
+  the 1% band of ref_startup, so a few femtofarads more on its switching nodes would take that
+  figure from about 30 us to about 75 us at ff_hot (doc/layout.rst).
 - The driver draws 13 to 23 nA at ff_hot while the supply sits between 1.1 V and the threshold,
   against about 9 nA once released (doc/iq_supply.rst). It is inside the budget and is not
   further explained here.

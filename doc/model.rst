@@ -77,8 +77,13 @@ Parameters
      - sentil_comparator biased by its own core, inp through 2.6 Mohm
      - mid-point and difference of the falling and rising trips, inp minus inn
    * - mismatch spreads
-     - the same runs with mismatch, seeds 1 to 8
-     - each sample's deviation from nominal at each temperature
+     - the same runs with mismatch at seeds 1 to 8, and the pair, mirror and core runs alone at
+       seeds 9 to 32
+     - each sample's deviation from nominal at each temperature; the reference's sources take
+       all 32 samples, the comparator and the divider the first eight
+   * - spread check
+     - the core run alone at seeds 101 to 132, 27 C, 1.62 V
+     - VREF's standard deviation over the 32 seeds, against the model's draws (model_spread)
 
 A draw of mismatch takes each source's deviations at 0, 27 and 70 C from a normal distribution
 with the samples' covariance, so a draw keeps the temperature behaviour that the samples showed.
@@ -88,20 +93,23 @@ spread scaled by one over the root of its unit count.
 Results
 -------
 
-From ``make signoff`` of 2026-12-23 (the model bench at tt, ss_cold and ff_hot, figures in
-doc/figures.rst). The ΔVth equation, with the pair's slope and scale fitted from the pair runs,
-reproduces the core's VREF within 0.12 mV at every corner and temperature (0.01 mV at tt and
-ss_cold), so the residual the model carries is small. The model's threshold lies within 0.49 to
-0.52 mV of the whole monitor on transistors at the trim code and four codes either side, against the 10 mV of model_agreement.
-Its untrimmed threshold at code 16 and 27 C reads 1.547 V at ss_cold to 1.632 V at ff_hot, inside
+From ``make signoff`` of 2026-12-23 (the model bench at tt, ss_cold and ff_hot, with sentil_core,
+sentil_refres, sentil_divider and sentil_comparator extracted, figures in doc/figures.rst). The
+ΔVth equation, with the pair's slope and scale fitted from the pair runs, reproduces the core's
+VREF within 0.12 mV at every corner and temperature (0.01 mV at tt and ss_cold), so the residual
+the model carries is small. The model's threshold lies within 0.56 to 0.62 mV of the whole monitor
+on transistors at the trim code and four codes either side, against the 10 mV of model_agreement.
+Its untrimmed threshold at code 16 and 27 C reads 1.546 V at ss_cold to 1.631 V at ff_hot, inside
 the 8% of untrimmed_centre. The planted fault that leaves one double unit out of the divider's
-lower leg lifts that figure to 1.756 to 1.853 V and fails the row at every corner.
+lower leg, in its schematic and its layout alike, lifts that figure to 1.756 to 1.852 V and fails
+the row at every corner.
 
-The eight samples per corner set the spreads. In the trim-yield record the model's draws give a
-VREF spread of 9.8 mV at 27 C, against 13.3 mV over the core's own samples, which are drawn on
-other devices (the core's mirror and pair rather than the separate units of the block runs). With
-eight samples each estimate is uncertain by about a quarter, so we read them as the same order,
-and we say so where the model's spread is used.
+The reference's sources take 32 samples per corner and the comparator's and the divider's eight.
+The model's draws give a VREF spread at 27 C of 11.2 mV against 10.7 mV over the check run of 32
+other seeds of the core on transistors, a ratio of 1.05 at every corner (model_spread, held to 0.8
+to 1.25 at tt). With the 24 reference samples left out of the tt parameters of a model bench run
+(``signoff sim``, 2026-12-23), the draws gave 9.66 mV, a ratio of 0.87.
+
 
 Noise
 -----

@@ -38,8 +38,11 @@ when eight measurements haven't bracketed 1.62 V.
 Measuring the threshold
 -----------------------
 
-We take the threshold on rst_n, never on an internal node. The part powers
-up cold to 1.8 V and must release rst_n (above 70% of VDD) within 420 us. The
+We take the threshold on rst_n, never on an internal node. During the 27 C
+search the part powers up cold to 1.98 V, the top of the supply range, so a
+part whose rising threshold at code 16 lies above 1.8 V still releases. The
+thresholds at 0 and 70 C, at the chosen code, start from 1.8 V. The part must
+release rst_n (above 70% of VDD) within 420 us. The
 supply then falls at 1 V/ms to just above the expected threshold and from
 there at 40 mV/ms through a window. The threshold is the supply where rst_n
 asserts (below 30% of VDD).

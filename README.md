@@ -19,14 +19,15 @@ current density ratio for this pair is re-derived in the gm/ID tables (``make ta
  vdd ─┬──────────────────┬─────────────────────────────┬───────────────┐
  ┌────┴───────────┐ ┌────┴────────────────────────┐ ┌───┴──────────┐ ┌──┴────────────┐
  │ sentil_divider │ │ sentil_core                 │ │ sentil_      │ │ sentil_driver │
- │ 18 MΩ string   │ │ M1 lvt, M2 01v8, M3 M4 M5   │ │ comparator   │ │ supply-low    │
- │ trim0..trim4   │ │ sentil_ea, sentil_startup   │ │ hysteresis   │ │ bias present  │
- │ 74 MΩ vlow     │ │ drawn, extracted            │ │              │ │ start delay   │
+ │ 18 MΩ, drawn   │ │ M1 lvt, M2 01v8, M3 M4 M5   │ │ comparator   │ │ supply-low    │
+ │ trim0..trim4   │ │ sentil_ea, sentil_startup   │ │ hysteresis   │ │ bias sense    │
+ │ 74 MΩ vlow     │ │ drawn, extracted            │ │ drawn        │ │ start delay   │
  └──┬──────────┬──┘ └─┬──────┬───────┬──────┬────┘ └─┬───┬────┬───┘ │ deglitch      │
     │ vtap     │ vlow │ r1p  │ r1n   │ vref │ pbias  │   │    │cmp  └┬───┬───┬───┬──┘
     │          │    ┌─┴──────┴───────┴─┐    │ nbias  │   │    │      │   │   │   │
     │          │    │ sentil_refres    │    │        │   │    │      │   │   │   └─► rst_n
     │          │    │ R1, R0 xhigh_po  │    │        │   │    │      │   │   │
+    │          │    │ drawn            │    │        │   │    │      │   │   │
     │          │    └──────────────────┘    │        │   │    └──────┘   │   │
     └──────────┼──── inp ───────────────────┼────────┘   │               │   │
                │     vref ─── inn ──────────┼────────────┘               │   │
@@ -42,13 +43,15 @@ current density ratio for this pair is re-derived in the gm/ID tables (``make ta
 | sentil_refres | netlist/sentil_refres.spice | r1p r1n vref vss |
 | sentil_divider | netlist/sentil_divider.spice | vdd vss trim0 trim1 trim2 trim3 trim4 vtap vlow startbias |
 | sentil_comparator | netlist/sentil_comparator.spice | vdd vss inp inn pbias hold out |
-| sentil_driver | netlist/sentil_driver.spice | vdd vss cmp vlow pbias nbias startbias absent rst_n hold |
+| sentil_driver | netlist/sentil_driver.spice | vdd vss cmp vlow pbias nbias startbias r1n rst_n hold |
 | sentil (top level) | netlist/sentil.spice | vdd vss trim0 trim1 trim2 trim3 trim4 rst_n |
 
 Two nets are not drawn above. startbias is the gate of a pfet diode at the top of the vlow string,
 so it carries a current set by resistors that is there while the core is dead. The start-up
 circuit and the driver's bias-present sense mirror it. absent is the start-up's own node, held high
-by that current while the core carries none, and the driver reads it to hold reset.
+by that current while the core carries none. The driver senses the core on a small node of its
+own, pulled up from startbias and down by two M1 units on r1n, so it reports a core that loses its
+current within a few microseconds, while absent, with its 120 fF, serves the start-up alone.
 
 The trim pins are static levels at VDD or 0 V, tied or fused by the integrator, and must be valid
 from power-up. A pin tied high shorts its segment, so the threshold falls by about 21 mV per code.
@@ -56,40 +59,48 @@ The trim procedure is in doc/trim.rst.
 
 ## Results
 
-The table is written by `python3 doc/results.py` from the sign-off run it names. In every row of
-the whole monitor, sentil_core is simulated from the extraction of its layout and the other blocks
-from their schematic netlists, which is why signoff labels them "on the schematic". The row marked
-sentil_core comes from the core's own configuration, on the extraction alone. Both configurations
-of that run ended SIGNOFF PASS: every row of sentil met, with both planted circuit faults caught,
-and sentil_core passed DRC, LVS, extraction, ref_startup and its planted layout fault. The run
-took 18 min 48 s on 8 cores, 834 s of it in the spec rows and 264 s in the faults. signoff/pending
-is empty. A run of `.ci/run` on a clean clone of commit b57da19 (2026-12-23), tests and both
-sign-off runs, took 17 min 5 s.
+The table is written by `python3 doc/results.py` from the sign-off run it names. Four of the five
+blocks are drawn: sentil_core, sentil_refres, sentil_divider and sentil_comparator. In every row of
+the whole monitor those four are simulated from the extraction of their layouts and sentil_driver
+from its schematic, which is why signoff labels the rows "on the schematic". The rows marked with a
+block's name come from that block's own configuration, with that block extracted and the others
+schematic. All five configurations of that run ended SIGNOFF PASS: every row of sentil met, with
+both planted circuit faults caught, and each drawn block passed DRC, LVS, extraction and its row,
+with sentil_core's planted layout fault caught too. `make signoff` took 22 min on 8 cores, the
+whole monitor on six of them (1101 s in the spec rows and 218 s in the faults) beside the four
+block configurations one after another on two. signoff/pending lists the driver's layout and the
+macro, which are not built yet.
 
 <!-- results: generated by python3 doc/results.py, do not edit by hand -->
 | Row | Limit | Worst, where | Range | Simulated on | Status | Run |
 |---|---|---|---|---|---|---|
-| vth_fall_trimmed | 1.5795 to 1.6605 V | 1.6339 V, tt temp=70 sample 3 | 1.6075 to 1.6339 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| hysteresis | 30 to 80 mV | 51.37 mV, ss_cold | 51.37 to 52.4 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| iq_typ | at most 500 nA | 261.1 nA, tt |  | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| iq_fast_hot | at most 1500 nA (stretch) | 337.31 nA, ff_hot |  | extracted core, other blocks schematic | met on the schematic (stretch) | make signoff, 2026-12-23 |
-| reset_delay | at most 30 us | 17.01 us, ss_cold | 11.785 to 17.01 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ramp_10us_held | at most 30 % of VDD | 0.0037475 % of VDD, ss_cold tramp=1e-05 | 0.00053836 to 0.0037475 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ramp_10us_release | at most 200 us | 153.92 us, ss_cold tramp=1e-05 | 82.74 to 153.92 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ramp_10ms_held | at most 30 % of VDD | 0.0019917 % of VDD, ff_hot tramp=0.01 | 6.5549e-06 to 0.0019917 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ramp_10ms_release | at most 200 us | 9.34 us, ss_cold tramp=0.01 | 6.078 to 9.34 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ripple_no_toggle | at most 0 edges | 0 edges, tt |  | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| monitor_tt | at most 0 checks | 0 checks, tt |  | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| monitor_corners | at most 0 checks | 0 checks, tt sample 1 |  | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ref_loop_pm | at least 45 deg | 57.236 deg, tt | 57.236 to 58.712 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| ref_startup | at most 100 us | 40.375 us, ss_cold tramp=1e-05 | 0 to 40.375 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| model_agreement | at most 10 mV | 0.5225 mV, ff_hot | 0.4903 to 0.5225 | model against the monitor with extracted core | met on the schematic | make signoff, 2026-12-23 |
-| threshold_noise | at most 2 mV rms (stretch) | 1.238 mV rms, ff_hot | 1.189 to 1.238 | .noise estimate, extracted core | met on the schematic (stretch) | make signoff, 2026-12-23 |
-| untrimmed_centre | 1.4904 to 1.7496 V | 1.5468 V, ss_cold | 1.5468 to 1.6317 | model, parameters from the extracted core | met on the schematic | make signoff, 2026-12-23 |
-| supply_low_trip | 1 to 1.45 V | 1.3961 V, ss_cold | 1.0568 to 1.3961 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| dead_start | at most 100 us | 49.983 us, ss_cold | 34.163 to 49.983 | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| collapse_fall | at most 30 us | 0 us, tt |  | extracted core, other blocks schematic | met on the schematic | make signoff, 2026-12-23 |
-| sentil_core: ref_startup | at most 100 us | 40.375 us, ss_cold tramp=1e-05 | 0 to 40.375 | extracted core | met | make signoff, 2026-12-23 |
+| vth_fall_trimmed | 1.5795 to 1.6605 V | 1.6386 V, ff_hot temp=70 sample 3 | 1.6048 to 1.6386 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| hysteresis | 30 to 80 mV | 52.06 mV, tt | 52.06 to 53.29 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| iq_typ | at most 500 nA | 263.47 nA, tt |  | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| iq_fast_hot | at most 1500 nA (stretch) | 343 nA, ff_hot |  | extracted core, refres, divider and comparator, driver schematic | met on the schematic (stretch) | make signoff, 2026-12-23 |
+| reset_delay | at most 30 us | 19.961 us, ss_cold | 13.678 to 19.961 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ramp_10us_held | at most 30 % of VDD | 0.0041116 % of VDD, ss_cold tramp=1e-05 | 0.00058754 to 0.0041116 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ramp_10us_release | at most 200 us | 130.27 us, ss_cold tramp=1e-05 | 70.441 to 130.27 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ramp_10ms_held | at most 30 % of VDD | 0.0019851 % of VDD, ff_hot tramp=0.01 | 6.5688e-06 to 0.0019851 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ramp_10ms_release | at most 200 us | 27.378 us, ss_cold tramp=0.01 | 25.307 to 27.378 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ripple_no_toggle | at most 0 edges | 0 edges, tt |  | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| monitor_tt | at most 0 checks | 0 checks, tt |  | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| monitor_corners | at most 0 checks | 0 checks, tt sample 1 |  | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ref_loop_pm | at least 45 deg | 55.41 deg, tt | 55.41 to 57.042 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ref_startup | at most 100 us | 41.808 us, ss_cold tramp=1e-05 | 0 to 41.808 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| model_agreement | at most 10 mV | 0.621 mV, ff_hot | 0.5579 to 0.621 | model against the monitor with extracted core, refres, divider and comparator | met on the schematic | make signoff, 2026-12-23 |
+| threshold_noise | at most 2 mV rms (stretch) | 1.248 mV rms, ff_hot | 1.203 to 1.248 | .noise estimate, extracted core, refres, divider and comparator | met on the schematic (stretch) | make signoff, 2026-12-23 |
+| untrimmed_centre | 1.4904 to 1.7496 V | 1.546 V, ss_cold | 1.546 to 1.6313 | model, parameters from the same block runs | met on the schematic | make signoff, 2026-12-23 |
+| model_spread | 0.8 to 1.25 ratio | 1.049 ratio, tt |  | model against a 32-seed run of the core on transistors | met on the schematic | make signoff, 2026-12-23 |
+| supply_low_trip | 1 to 1.45 V | 1.3962 V, ss_cold | 1.0568 to 1.3962 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| dead_start | at most 100 us | 50.843 us, ss_cold | 35.617 to 50.843 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| collapse_fall | at most 30 us | 0 us, tt |  | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| collapse_report | at most 10 us | 5.896 us, ss_cold | 2.238 to 5.896 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| ripple_lowest | at least 70 % of VDD | 98.59 % of VDD, ss_cold | 98.59 to 98.89 | extracted core, refres, divider and comparator, driver schematic | met on the schematic | make signoff, 2026-12-23 |
+| sentil_core: ref_startup | at most 100 us | 41.029 us, ss_cold tramp=1e-05 | 0 to 41.029 | extracted sentil_core, other blocks schematic | met | make signoff, 2026-12-23 |
+| sentil_refres: vth_fall_trimmed | 1.5795 to 1.6605 V | 1.6341 V, ff_hot temp=70 | 1.6247 to 1.6341 | extracted sentil_refres, other blocks schematic | met | make signoff, 2026-12-23 |
+| sentil_divider: vth_fall_trimmed | 1.5795 to 1.6605 V | 1.6312 V, tt temp=0 | 1.6089 to 1.6312 | extracted sentil_divider, other blocks schematic | met | make signoff, 2026-12-23 |
+| sentil_comparator: hysteresis | 30 to 80 mV | 51.95 mV, tt | 51.95 to 53.2 | extracted sentil_comparator, other blocks schematic | met | make signoff, 2026-12-23 |
 <!-- end of results -->
 
 model_agreement compares the Python model of the threshold (`sentil/model.py`, doc/model.rst),
@@ -107,17 +118,21 @@ plan's figures:
 |---|---|---|
 | sentil_core with its start-up | 95 | 95.2 |
 | sentil_divider, trimmed string at code 16 and vlow string | 100 | 123.8 |
-| sentil_comparator | 40 | 39.0 |
-| sentil_driver | 10 | 3.1 |
-| total | 245 | 261.1 |
+| sentil_comparator | 40 | 39.1 |
+| sentil_driver | 10 | 5.4 |
+| total | 245 | 263.5 |
 
 The divider is over its plan because the trimmed string is 75 units of 232 kΩ at code 16 (17.4 MΩ, about
-103 nA) and the vlow string adds about 20 nA. At ff_hot (1.98 V, 70 C) the same split reads 117.5,
-163.1, 47.6 and 9.1 nA, 337.3 nA in all.
+103 nA) and the vlow string adds about 20 nA. The driver's own bias sense adds about 2 nA at tt,
+the mirrored pull-up that its two M1 units sink while the core runs. At ff_hot (1.98 V, 70 C) the
+same split reads 117.5, 163.1, 47.6 and 14.7 nA, 343.0 nA in all.
 
-dead_start, collapse_fall and supply_low_trip are the project's own rows, in signoff/sentil.toml.
-dead_start starts the core from no current at all at a steady supply, and collapse_fall empties
-the core after release and then runs the 1 V/ms fall.
+supply_low_trip, dead_start, collapse_fall, collapse_report, ripple_lowest, untrimmed_centre and
+model_spread are the project's own rows, in signoff/sentil.toml. dead_start starts the core from no
+current at all at a steady supply. collapse_fall empties the core for 5 us from 10 us before the
+part's own crossing on the 1 V/ms fall, and collapse_report holds the time from that collapse to
+reset asserted to 10 us. ripple_lowest holds the lowest rst_n under ripple to 70% of VDD.
+model_spread compares the model's VREF spread with a 32-seed run of the core on transistors.
 
 Outside CI, `make crossings` runs the shortest benches at the 20 crossings of process,
 temperature, supply and passives (doc/crossings.rst), `make silicon-tc` reruns the reference
@@ -131,22 +146,23 @@ Each record names the command and date of the run that wrote it.
 
 Sign-off needs the `signoff` command on the PATH, ngspice and the SKY130 kit under `$PDK_ROOT`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. An item that stands in
-`signoff/pending` turns the verdict into SIGNOFF OPEN; the list is empty now.
+`signoff/pending` turns the verdict into SIGNOFF OPEN. The list now holds two items of the IP not
+built yet: the drawn sentil_driver and the macro that places the five blocks.
 
 The planted faults are patches under tests/faults, each applied by signoff to a copy of the
 project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| vlow_tap_one_unit_high | vlow one unit higher up the vlow string | supply_low_trip, 0.98 V at ff_hot |
-| divider_bottom_unit_missing | one double unit left out of the divider's lower leg; moves the model's untrimmed threshold | untrimmed_centre, 1.76 to 1.85 V |
+| vlow_tap_one_unit_high | vlow one unit higher up the vlow string, in the divider's schematic and its layout script alike | supply_low_trip |
+| divider_bottom_unit_missing | one double unit left out of the divider's lower leg, in the schematic and the layout script alike; moves the model's untrimmed threshold | untrimmed_centre |
 | layout_absent_via (sentil_core) | the via from xcu's bottom plate to absent left out | LVS |
 
 | Command | Does |
 |---|---|
-| `make signoff` | installs the Python packages, draws the core and runs the whole sign-off, `signoff run` on signoff/sentil.toml and signoff/sentil_core.toml |
+| `make signoff` | installs the Python packages, draws the blocks and runs the whole sign-off: `signoff run` on signoff/sentil.toml on six cores, beside sentil_core, sentil_refres, sentil_divider and sentil_comparator one after another on two |
 | `make test` | installs the Python packages and runs the unit tests: trim search, measurement, model, block and noise parsing |
-| `make layout` | draws sentil_core into build/gds/sentil_core.gds |
+| `make layout` | draws sentil_core, sentil_refres, sentil_divider and sentil_comparator into build/gds |
 | `make crossings` | the shortest benches at the crossings, outside CI (about 10 min on 6 workers) |
 | `make silicon-tc` | reference and trimmed threshold with the resistor TC, outside CI (about 5 min) |
 | `make iq-supply` | supply current against VDD at three corners, outside CI (about 5 min on 3 workers) |
@@ -166,7 +182,7 @@ While designing, one bench at one corner runs with
 | doc/failures.rst | design failures met so far, with cause and fix |
 | doc/trim.rst | trim procedure and threshold measurement |
 | doc/tables.rst | device tables and the ΔVth pair |
-| doc/layout.rst | floorplan, rows and checks of the drawn core |
+| doc/layout.rst | floorplan, matching, routing, ports and checks of the drawn blocks |
 | doc/crossings.rst | crossings run, generated |
 | doc/silicon_tc.rst | resistor TC run, generated |
 | doc/model.rst | the threshold model, its equations and parameters |
