@@ -314,6 +314,7 @@ What is not simulated or only estimated
 - The comparator's kick on VREF when its hold falls is 0.97% of VREF on the schematic, against
   the 1% band of ref_startup, so a few femtofarads more on its switching nodes would take that
   figure from about 30 us to about 75 us at ff_hot (doc/layout.rst).
-- The driver draws 13 to 23 nA at ff_hot while the supply sits between 1.1 V and the threshold,
-  against about 9 nA once released (doc/iq_supply.rst). It is inside the budget and is not
-  further explained here.
+- The driver draws 15.5 to 27.2 nA at ff_hot while the supply sits between 1.1 V and the
+  threshold, against 13.3 to 14.7 nA once released (doc/iq_supply.rst, run of 2026-12-23). This
+  is over the 10 nA planned for start-up and driver at that corner, though inside the total
+  budget, and it is not further explained here.
