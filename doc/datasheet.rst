@@ -294,10 +294,13 @@ Corners beyond sign-off
 
 ``make crossings`` runs the shortest benches once at the 20 crossings of the five process corners,
 0 and 70 C, 1.55 and 1.98 V, with resistors and capacitors high against ff and low against ss
-(doc/crossings.rst). In its run of 2026-12-22 every figure met its row's limit: the start-up
-after a 10 us ramp took at most 45 us, the start from a dead core at most 55 us, the release after
-a 10 us ramp at most 139 us, the phase margin was at least 54 degrees, and the supply-low trip lay
-between 1.005 and 1.441 V, close to both ends of its 1.0 to 1.45 V window.
+(doc/crossings.rst), with the four drawn blocks extracted. In its run of 2026-12-23 all 300 figures
+met their rows' limits: the start-up after a 10 us ramp took at most 45 us, the start from a dead
+core at most 55 us, the release after a 10 us ramp at most 122 us and after a 100 ms ramp at most
+64 us with rst_n held below 0.003% of VDD before the threshold, the phase margin was at least 52
+degrees, reset came within 19.2 us of a 1 V/ms crossing, the driver reported a core emptied just
+before the crossing within 4.8 us, and the supply-low trip lay between 1.005 and 1.441 V, close to
+both ends of its 1.0 to 1.45 V window.
 
 What is not simulated or only estimated
 ---------------------------------------

@@ -163,8 +163,8 @@ project:
 | `make signoff` | installs the Python packages, draws the blocks and runs the whole sign-off: `signoff run` on signoff/sentil.toml on six cores, beside sentil_core, sentil_refres, sentil_divider and sentil_comparator one after another on two |
 | `make test` | installs the Python packages and runs the unit tests: trim search, measurement, model, block and noise parsing |
 | `make layout` | draws sentil_core, sentil_refres, sentil_divider and sentil_comparator into build/gds |
-| `make crossings` | the shortest benches at the crossings, outside CI (about 10 min on 6 workers) |
-| `make silicon-tc` | reference and trimmed threshold with the resistor TC, outside CI (about 5 min) |
+| `make crossings` | the shortest benches at the crossings, 100 ms ramps included, outside CI (37 min on 3 workers) |
+| `make silicon-tc` | reference and trimmed threshold with the resistor TC, outside CI (about 4 min) |
 | `make iq-supply` | supply current against VDD at three corners, outside CI (about 5 min on 3 workers) |
 | `make trim-yield` | trim yield and trim codes over 10,000 draws per corner through the model, outside CI, after `make signoff` (about 2 min) |
 | `make plots` and `make results RUN=...` | datasheet plots and results tables from the last sign-off run |
