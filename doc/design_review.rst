@@ -181,7 +181,7 @@ the crossings run (``make crossings``, table in ``doc/crossings.rst``).
      - The tap moved to 12 of 20 units over the diode and the pull-up to a fifth of a pbias
        unit, which centres the trip in its window. The trip still falls by about 3 mV/K, so
        its spread over the crossings nearly fills the window: 1.005 to 1.441 V in the crossings
-       run of 2026-12-22.
+       runs of 2026-12-22 and 2026-12-23.
      - supply_low_trip; crossings run, trip at both end codes at all 20 crossings
    * - R17
      - ngspice's ``.noise`` sees no thermal noise from the body of res_xhigh_po, which the kit

@@ -186,7 +186,8 @@ there and the extracted core in 110 us, because the wiring adds about 14 fF on
 r1p and on absent, and each slows the kick. The floorplan keeps both nets short
 and away from long tracks. The margin now comes from the circuit: a 6 x 6 um
 coupling capacitor on absent and a 1:21 injection mirror start the kick earlier
-and harder, and the extracted core settles in 23 to 45 us at every crossing.
+and harder. In the crossings run of 2026-12-23, with four blocks extracted,
+the start-up after a 10 us ramp took 27.8 to 45.3 us.
 
 Reference resistors, sentil_refres
 ----------------------------------

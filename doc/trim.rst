@@ -97,8 +97,8 @@ and count no edge.
 Results
 -------
 
-From the sign-off run of 2026-12-22 (``make signoff``), with the extracted core and the other
-blocks from their schematics, nominal parts:
+From the sign-off run of 2026-12-23 (``make signoff``), with sentil_core, sentil_refres,
+sentil_divider and sentil_comparator extracted and the driver from its schematic, nominal parts:
 
 .. list-table::
    :header-rows: 1
@@ -111,24 +111,24 @@ blocks from their schematics, nominal parts:
      - Steps seen
    * - tt, 27 C
      - 14
-     - 1.63037 V
-     - 1.63038 V
-     - 51.6 mV
-     - 21.15 to 21.23 mV
+     - 1.62969 V
+     - 1.62969 V
+     - 52.1 mV
+     - 21.16 to 21.21 mV
    * - ss_cold, 0 C
      - 12
-     - 1.62868 V
-     - 1.63157 V
-     - 51.4 mV
-     - 20.59 to 20.62 mV
+     - 1.62781 V
+     - 1.63073 V
+     - 52.1 mV
+     - 20.60 to 20.61 mV
    * - ff_hot, 70 C
-     - 17
-     - 1.60954 V
-     - 1.61279 V
-     - 52.4 mV
+     - 16
+     - 1.63076 V
+     - 1.63407 V
+     - 53.3 mV
      - 21.73 mV
 
 With 10 mismatch samples per corner at 0 and 70 C the trimmed falling threshold
-spans 1.6075 to 1.6339 V. ngspice drops the temperature coefficient of
+spans 1.6048 to 1.6386 V. ngspice drops the temperature coefficient of
 res_xhigh_po, so these runs don't show the drift that silicon will add. The
 resistor TC run (``make silicon-tc``) estimates it.
