@@ -236,11 +236,13 @@ and are not built yet.
        the reference's own runs, 32 in all. A check run of 32 other seeds gives the transistors'
        VREF spread, and the project row model_spread holds the ratio of the two between 0.8 and
        1.25 at tt.
-     - model_spread. The model bench at tt read 11.23 mV over the model's draws against 11.13 mV
-       over the check run, a ratio of 1.008. The same parameters with the eight full samples alone
-       give 9.66 mV, a ratio of 0.868, which lies inside the band: the 13.3 mV the review quoted
-       is itself an eight-sample figure, and against 32 seeds the old model was 13% low, not 26%.
-       ``make trim-yield`` reruns the yield with the new spreads and states both.
+     - model_spread, 1.049 in the sign-off run (doc/results.rst). An earlier model-bench run at
+       tt read 11.23 mV over the model's draws against 11.13 mV over the check run, a ratio of
+       1.008; the same parameters with the eight full samples alone gave 9.66 mV, a ratio of
+       0.868. That lies inside the band, so this row does not fail on the landed model: the
+       13.3 mV the review quoted is itself an eight-sample figure, and against 32 seeds the old
+       model was 13% low, not 26%. ``make trim-yield`` reruns the yield with the new spreads and
+       states both.
    * - R20
      - Only the 0.3 to 0.8 nA pull-up raised absent (about 120 fF) once the core lost its current,
        so the driver reported a dead core some 60 us late. collapse_fall emptied the core 218 us
