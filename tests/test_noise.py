@@ -13,6 +13,12 @@ VALUES = {("string", "xr_1"): 515981.6534, ("string", "xr_2"): 232054.25}
 EXTRACTED_VALUES = {("string", "x0"): 515981.6534, ("string", "x2"): 232054.25}
 
 
+def substrate_capacitor(name, node, length):
+    """The line that stands for one end of a resistor body's capacitance to its substrate."""
+    return (f"{name} {node} vss sky130_fd_pr__model__parasitic__cap_p2ps w={{0.35-0.056+2*sw_polycd}} "
+            f"l={{{length}+2.08}} m=0.5")
+
+
 # Linear copy of the kit resistors
 
 def test_resistors_found_with_their_continuations():
@@ -24,10 +30,8 @@ def test_a_resistor_becomes_a_linear_one_of_its_value():
     out = noise.linearize(CELLS, VALUES).splitlines()
     assert "rxr_1 top middle 515981.6534" in out
     assert "rxr_2 middle tap 232054.25" in out
-    assert ("xxr_1_c0 top vss sky130_fd_pr__model__parasitic__cap_p2ps w={0.35-0.056+2*sw_polycd} "
-            "l={70+2.08} m=0.5") in out
-    assert ("xxr_2_c1 tap vss sky130_fd_pr__model__parasitic__cap_p2ps w={0.35-0.056+2*sw_polycd} "
-            "l={31.5+2.08} m=0.5") in out
+    assert substrate_capacitor("xxr_1_c0", "top", "70") in out
+    assert substrate_capacitor("xxr_2_c1", "tap", "31.5") in out
     assert not any(noise.KIT_RESISTOR in line for line in out if not line.startswith("*"))
     assert not any(line.startswith("+") for line in out)
 
@@ -74,8 +78,7 @@ def test_an_extracted_resistor_becomes_a_linear_one_and_the_dummy_goes():
     out = noise.linearize(EXTRACTED, EXTRACTED_VALUES).splitlines()
     assert "rX0 top net_16_825_76_27 515981.6534" in out
     assert "rX2 net_16_825_76_27 tap 232054.25" in out
-    assert ("xX2_c1 tap vss sky130_fd_pr__model__parasitic__cap_p2ps w={0.35-0.056+2*sw_polycd} "
-            "l={31.5+2.08} m=0.5") in out
+    assert substrate_capacitor("xX2_c1", "tap", "31.5") in out
     assert "* X1 has both ends on vss: no current, no noise" in out
     assert not any(line.startswith(("rX1", "xX1")) for line in out)
     assert not any("res_xhigh_po" in line for line in out if not line.startswith("*"))
@@ -84,8 +87,7 @@ def test_an_extracted_resistor_becomes_a_linear_one_and_the_dummy_goes():
 def test_a_unit_shorted_off_its_substrate_keeps_its_capacitors():
     out = noise.linearize(EXTRACTED.replace("X1 vss vss vss", "X1 top top vss"), EXTRACTED_VALUES).splitlines()
     assert not any(line.startswith("rX1") for line in out)
-    assert ("xX1_c0 top vss sky130_fd_pr__model__parasitic__cap_p2ps w={0.35-0.056+2*sw_polycd} "
-            "l={70+2.08} m=0.5") in out
+    assert substrate_capacitor("xX1_c0", "top", "70") in out
 
 
 def test_a_value_for_the_dummy_fails():
