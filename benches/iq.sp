@@ -13,17 +13,17 @@ vcore vdd vdd_core 0
 vdivider vdd vdd_divider 0
 vcomparator vdd vdd_comparator 0
 vdriver vdd vdd_driver 0
-cw_r1p r1p vss 20f
-cw_r1n r1n vss 20f
-cw_vref vref vss 20f
-cw_pbias pbias vss 20f
-cw_nbias nbias vss 20f
-cw_vtap vtap vss 20f
-cw_vlow vlow vss 20f
-cw_cmp cmp vss 20f
-cw_hold hold vss 20f
-cw_startbias startbias vss 20f
-cw_absent absent vss 20f
+cw_r1p r1p vss {wire_load}
+cw_r1n r1n vss {wire_load}
+cw_vref vref vss {wire_load}
+cw_pbias pbias vss {wire_load}
+cw_nbias nbias vss {wire_load}
+cw_vtap vtap vss {wire_load}
+cw_vlow vlow vss {wire_load}
+cw_cmp cmp vss {wire_load}
+cw_hold hold vss {wire_load}
+cw_startbias startbias vss {wire_load}
+cw_absent absent vss {wire_load}
 
 * trim pins at code 16, each through its fuse resistance
 rtrim0 trim0 vss 1k

@@ -1,6 +1,7 @@
 * Sentil in its application: trim pins, rst_n load
 
 .include $ROOT/netlist/sentil.spice
+.include $ROOT/netlist/sentil_wire_load.spice
 
 * Every block's schematic, for a configuration that lists only some of them. signoff drops the
 * copies of the blocks it supplies, drawn or not.

@@ -12,17 +12,17 @@ vr1 r1p r1p_resistor 0
 xdivider vdd vss vss vss vss vss vdd vtap vlow startbias sentil_divider
 xcomparator vdd vss vtap vref pbias hold cmp sentil_comparator
 xdriver vdd vss cmp vlow pbias nbias startbias r1n rst_n hold sentil_driver
-cw_r1p r1p vss 20f
-cw_r1n r1n vss 20f
-cw_vref vref vss 20f
-cw_pbias pbias vss 20f
-cw_nbias nbias vss 20f
-cw_vtap vtap vss 20f
-cw_vlow vlow vss 20f
-cw_cmp cmp vss 20f
-cw_hold hold vss 20f
-cw_startbias startbias vss 20f
-cw_absent absent vss 20f
+cw_r1p r1p vss {wire_load}
+cw_r1n r1n vss {wire_load}
+cw_vref vref vss {wire_load}
+cw_pbias pbias vss {wire_load}
+cw_nbias nbias vss {wire_load}
+cw_vtap vtap vss {wire_load}
+cw_vlow vlow vss {wire_load}
+cw_cmp cmp vss {wire_load}
+cw_hold hold vss {wire_load}
+cw_startbias startbias vss {wire_load}
+cw_absent absent vss {wire_load}
 creset rst_n vss 200f
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})

@@ -1,6 +1,7 @@
 * Sentil supply-low trip at the end codes
 
 .include $ROOT/netlist/sentil.spice
+.include $ROOT/netlist/sentil_wire_load.spice
 
 * The trip is read on the driver's supply_low node during a slow fall, with all trim pins low
 * (code 0) and then all high (code 31). The supply is the same at every corner.

@@ -9,6 +9,7 @@ from .waveform import crossing, read_wrdata, released_at
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "netlist" / "sentil.spice"
+WIRE_LOAD = ROOT / "netlist" / "sentil_wire_load.spice"
 BLOCKS = ("sentil_core", "sentil_refres", "sentil_divider", "sentil_comparator", "sentil_driver")
 
 SUPPLY_CORNERS = 24
@@ -90,7 +91,7 @@ class Part:
         self.ripple = ripple
         self.runs = 0
 
-        includes = [check_path(path) for path in (environment.header, environment.netlist, TOP_LEVEL)]
+        includes = [check_path(path) for path in (environment.header, environment.netlist, TOP_LEVEL, WIRE_LOAD)]
         includes += [check_path(path) for path in schematics_missing(environment.netlist)]
         if not deck.defines_subckt(environment.netlist, deck.BUFFER_CELL):
             includes.append(check_path(Path(deck.write_buffer_cell(str(self.folder)))))
