@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sentil import bench, blocks, model  # noqa: E402
+from sentil import bench, block_noise, blocks, model  # noqa: E402
 from sentil.session import SimulationError  # noqa: E402
 
 # Codes compared besides the trim code, chosen so every threshold stays between the supply-low
@@ -86,6 +86,19 @@ def summarize(data, nominal):
     bench.report("model_samples", len(spreads.seeds))
 
 
+def threshold_noise(environment, nominal):
+    """The model's threshold noise from each block's own .noise run at the run's temperature."""
+    netlist = [environment.netlist] + bench.schematics_missing(environment.netlist)
+    parts = block_noise.run(environment.folder / "noise", environment.header, netlist, environment.temperature)
+    point = nominal.points.get(environment.temperature)
+    if point is None:
+        raise SimulationError(f"the model has no point at {environment.temperature:g} C")
+    referred = block_noise.supply_referred(parts, point.noise_gain(block_noise.MID_CODE))
+    for name, value in parts.items():
+        bench.report(f"noise_{name}_uv", value * 1e6, 4)
+    bench.report("threshold_noise_mv", model.threshold_noise(referred) * 1e3, 4)
+
+
 def run(environment):
     corner = corner_of()
     started = time.monotonic()
@@ -97,6 +110,7 @@ def run(environment):
 
     nominal = compare(environment, data)
     summarize(data, nominal)
+    threshold_noise(environment, nominal)
     log(f"whole bench: {time.monotonic() - started:.0f} s")
 
 

@@ -211,6 +211,11 @@ class Point:
         """VDD_rise = (VREF + Vos + Vh/2) * gain, in the same way."""
         return self.threshold(code, self.comparator.rising_trip)
 
+    def noise_gain(self, code):
+        """Threshold volts per volt at the comparator's input: the gain, raised by VREF's line slope."""
+        gain = self.divider.gain(code)
+        return gain / (1.0 - gain * self.reference.line)
+
     def threshold(self, code, trip):
         vt = thermal_voltage(self.temperature)
         gain = self.divider.gain(code)
