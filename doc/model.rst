@@ -114,5 +114,24 @@ to 1.25 at tt). With the 24 reference samples left out of the tt parameters of a
 Noise
 -----
 
-The threshold noise is the root sum of squares of the blocks' supply-referred parts from the
-noise bench (doc/noise.rst). It is an estimate from ``.noise``.
+The model has a noise figure of its own, taken from three block runs of ``.noise`` that the model
+bench makes at the run's corner and temperature (``sentil/block_noise.py``). Like the noise bench,
+each run first reads the operating-point value of every res_xhigh_po unit and then works on a copy
+in which each unit is a linear resistor of that value, because the kit's resistor body makes no
+thermal noise in ``.noise`` (doc/noise.rst).
+
+- The reference: sentil_core with sentil_refres and the divider at 1.62 V and code 16, output
+  noise at vref from 1 Hz to 10 kHz.
+- The divider: the same run, output noise at vtap.
+- The comparator: sentil_comparator on its own core with its steering gates held, as the noise
+  bench holds them, inn on a quiet source at the core's VREF and inp swept to the first stage's
+  gain peak, input-referred noise there. inn is kept off the core's vref so that the reference's
+  noise is not counted twice.
+
+Each part sits at the comparator's input, so the model refers it to the supply by the threshold's
+gain there, g/(1 − g·line), where g is the divider gain at code 16 and line is VREF's line slope.
+The threshold noise is the root sum of squares of the three. At tt the parts read 212.5 uV at
+vref, 20.9 uV at vtap and 59.3 uV at the comparator's input, and the threshold noise 1.187 mV rms
+(model bench, ``signoff sim`` at tt, 2026-12-23), against 1.2 to 1.25 mV from the whole monitor
+in one ``.noise`` run. doc/figures.rst sets the two side by side at every corner for the sign-off
+run. Both are estimates from ``.noise``, with no flicker noise in the resistors.
