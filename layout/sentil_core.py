@@ -13,15 +13,15 @@ from primitives import (HEAD_GAP, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, STR
 DEVICES = {
     "m1": ("nfet_01v8_lvt", 2.0, 4.0, "r1n", "r1n"),
     "m2": ("nfet_01v8", 2.0, 4.0, "nbias", "nbias"),
-    "ma1": ("nfet_01v8", 2.0, 4.0, "d1", "r1p"),
-    "ma2": ("nfet_01v8", 2.0, 4.0, "eaout", "nbias"),
+    "ma1": ("nfet_01v8", 1.0, 4.0, "d1", "r1p"),
+    "ma2": ("nfet_01v8", 1.0, 4.0, "eaout", "nbias"),
     "ms1": ("nfet_01v8_lvt", 2.0, 4.0, "absent", "r1n"),
     "pair_dummy": ("nfet_01v8_lvt", 2.0, 4.0, "vss", "vss"),
     "m3": ("pfet_01v8_lvt", 4.0, 10.0, "r1p", "pbias"),
     "m4": ("pfet_01v8_lvt", 4.0, 10.0, "nbias", "pbias"),
     "m5": ("pfet_01v8_lvt", 4.0, 10.0, "vref", "pbias"),
-    "ma3": ("pfet_01v8_lvt", 4.0, 10.0, "d1", "d1"),
-    "ma4": ("pfet_01v8_lvt", 4.0, 10.0, "eaout", "d1"),
+    "ma3": ("pfet_01v8_lvt", 2.0, 10.0, "d1", "d1"),
+    "ma4": ("pfet_01v8_lvt", 2.0, 10.0, "eaout", "d1"),
     "mirror_dummy": ("pfet_01v8_lvt", 4.0, 10.0, "vdd", "vdd"),
     "ms3": ("pfet_01v8_lvt", 0.42, 4.0, "absent", "startbias"),
     "ms5": ("nfet_01v8_lvt", 1.0, 4.0, "kick", "absent"),
@@ -37,10 +37,12 @@ CAPACITORS = {
 }
 
 # rows, left to right
-PAIR_ROW = ["pair_dummy", "m1", "m1", "m2", "m1", "ma1", "m1", "ma2", "m1", "m2", "m1", "m1",
-            "pair_dummy"]
-MIRROR_ROW = ["mirror_dummy", "m5", "m4", "ma3", "m3", "m5", "m4", "m5", "m3", "ma4", "m4", "m5",
-              "mirror_dummy"]
+# Each EA device is two half-width units, ABBA about the row's centre (position 7), so that every
+# pair in both rows has its centroid there.
+PAIR_ROW = ["pair_dummy", "m1", "m1", "m2", "m1", "ma2", "ma1", "m1", "ma1", "ma2", "m1", "m2", "m1",
+            "m1", "pair_dummy"]
+MIRROR_ROW = ["mirror_dummy", "m5", "m4", "ma3", "ma4", "m3", "m5", "m4", "m5", "m3", "ma4", "ma3",
+              "m4", "m5", "mirror_dummy"]
 STARTUP_N = ["ms1", "ms1", "ms1", "ms5"]
 STARTUP_P = ["ms3", "ms7", "ms8"]
 
