@@ -284,6 +284,53 @@ class Drawing:
             pads.append((x_centre, middle))
         return pads
 
+    def short_transistor(self, device, x, y, head_up, rail_y, channel, source=None):
+        """Single-finger device with a gate under 1 um, its contact on a poly pad; returns its outline.
+
+        Source and drain are longer than SOURCE_DRAIN, so the gate strap clears the source and
+        drain straps beside it by 0.18 um. The pad is wide enough for one contact on a 0.15 um gate.
+        """
+        model, width, length, drain, gate = device
+        rail = "vss" if model.startswith("nfet") else "vdd"
+        source = rail if source is None else source
+        end = max(SOURCE_DRAIN, snap(0.62 - length / 2))
+        total = 2 * end + length
+        self.rect(DIFF, x, y, x + total, y + width)
+
+        # gate, and the pad for its contact
+        gate_x = x + end + length / 2
+        side = 1 if head_up else -1
+        near = y + width if head_up else y
+        far = y if head_up else y + width
+        cut_y = near + side * (HEAD_GAP + 0.08 + CUT / 2)
+        head_end = cut_y + side * (CUT / 2 + 0.08)
+        pad_half = max(length, CUT + 0.1) / 2
+        self.rect(POLY, x + end, far - side * 0.2, x + end + length, head_end)
+        self.rect(POLY, gate_x - pad_half, cut_y - side * (CUT / 2 + 0.08), gate_x + pad_half, head_end)
+        self.square(LICON, gate_x, cut_y, CUT)
+        self.square(MCON, gate_x, cut_y, CUT)
+        self.rect(NPC, gate_x - CUT / 2 - 0.1, cut_y - CUT / 2 - 0.1, gate_x + CUT / 2 + 0.1, cut_y + CUT / 2 + 0.1)
+        self.rect(LI, gate_x - CUT / 2 - 0.08, cut_y - CUT / 2 - 0.04, gate_x + CUT / 2 + 0.08,
+                  cut_y + CUT / 2 + 0.04)
+
+        # source and drain columns, then straps to the rail or onto a track
+        source_x = x + 0.06 + CUT / 2
+        drain_x = x + total - 0.06 - CUT / 2
+        terminals = [(source_x, self.diffusion_column(source_x, y, width), source),
+                     (drain_x, self.diffusion_column(drain_x, y, width), drain),
+                     (gate_x, (cut_y - 0.145, cut_y + 0.145), gate)]
+        for tx, (pad_low, pad_high), net in terminals:
+            if net == rail:
+                target = rail_y
+            else:
+                target = channel.edge(net, toward_row=False)
+                channel.connect(net, tx)
+            self.rect(MET1, tx - STRAP / 2, min(pad_low, target), tx + STRAP / 2, max(pad_high, target))
+
+        lowest = min(y, head_end) if not head_up else y - 0.2
+        highest = max(y + width, head_end) if head_up else y + width + 0.2
+        return x, lowest, x + total, highest, model
+
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell)

@@ -80,19 +80,4 @@ xmn_out_a rst_n halt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 a
 xmn_out_b rst_n waiting vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_out_c rst_n cmp_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-cw_supply_low supply_low vss 5f
-cw_bias_sense bias_sense vss 5f
-cw_bias_present bias_present vss 5f
-cw_bias_absent bias_absent vss 5f
-cw_supply_ok supply_ok vss 5f
-cw_bias_ok bias_ok vss 5f
-cw_halt halt vss 5f
-cw_waiting waiting vss 5f
-cw_hold_n hold_n vss 5f
-cw_filter_up filter_up vss 5f
-cw_filter_down filter_down vss 5f
-cw_out_1 out_1 vss 5f
-cw_out_2 out_2 vss 5f
-
 .ends sentil_driver
