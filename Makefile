@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: deps test signoff tables plots results clean layout crossings silicon-tc iq-supply trim-yield
+.PHONY: deps test signoff tables plots results clean layout views crossings silicon-tc iq-supply trim-yield
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -11,9 +11,9 @@ test: deps
 # The whole monitor runs on six cores while the drawn blocks' own configurations run one after
 # another on two. Every configuration runs even when another fails, and the whole monitor's report
 # is printed once it ends.
-BLOCK_CONFIGS = sentil_core sentil_refres sentil_divider sentil_comparator
+BLOCK_CONFIGS = sentil_core sentil_refres sentil_divider sentil_comparator sentil_driver
 
-signoff: deps layout
+signoff: deps layout views
 	mkdir -p build
 	status=0; \
 	signoff run -j 6 signoff/sentil.toml > build/signoff_sentil.log 2>&1 & whole=$$!; \
@@ -35,10 +35,15 @@ results:
 	$(PYTHON) doc/results.py --run "$(RUN)"
 
 # drawn blocks, written to build/gds
-LAYOUTS = sentil_core sentil_refres sentil_divider sentil_comparator
+# The macro comes last, since its script reads the blocks' GDS.
+LAYOUTS = sentil_core sentil_refres sentil_divider sentil_comparator sentil_driver sentil
 
 layout: deps
 	for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py --out build/gds/$$block.gds || exit 1; done
+
+# LEF, Liberty and Verilog views of the macro, from its layout and the schematic netlists
+views: layout
+	$(PYTHON) layout/views.py --gds build/gds/sentil.gds --netlist netlist --out build/views
 
 # shortest benches at the crossings of the specification's ranges, run outside CI
 crossings: deps layout

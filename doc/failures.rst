@@ -203,6 +203,31 @@ Comparator's switching kicking VREF through pbias
    those drains have one contact at their track end, and the switches sit level with the pair
    under short out and stage2 tracks. The kick is 0.96% and the figure 30.5 us.
 
+EA split lengthening r1p
+   The first order of the split error amplifier put MA2's units inside and MA1's outside. That
+   added about 20 um of r1p track (3.1 fF) and slowed the extracted core's start-up at ss_cold from
+   41.0 to 47.0 us after a 10 us ramp. MA1, whose gate is r1p, now takes the inner pair of
+   positions and MA2 the outer, which adds 2.2 fF and reads 44.5 us. The two longer rows also put
+   about 10 fF more on d1, which lowered the loop's unity-gain frequency from 33.8 to 29.2 kHz at
+   tt with the phase margin going from 55.4 to 57.7 deg.
+
+Slow bias-present node in the driver
+   In the driver's first floorplan xmp_bias_present sat at the far end of the pfet row, 18 um from
+   its nfet, and bias_present ran beside supply_low, which falls just as bias_present must rise on
+   a fraction of a nanoampere. It carried 7.3 fF, 1.4 fF of it to supply_low, and the release after
+   a 10 us ramp at ss_cold read 140.2 us on the extracted driver. The bias-present devices now
+   stand in one column, pfet over nfet, and the node carries 4.7 fF (0.12 fF to supply_low), which
+   reads 136.7 us. The schematic without wire loads reads 117.6 us in the same configuration; the
+   delay node's 17 fF of wiring and cmp_slow's 7.9 fF account for most of the rest.
+
+Short driver devices under the row primitive
+   The row primitive draws a gate contact head and three straps that need at least 1 um of gate.
+   The driver's nine units of l = 0.15 and 0.5 um came out with the contact outside the poly and
+   overlapping straps. They are drawn by a primitive of their own with the contact on a poly pad
+   and longer source and drain, so their junctions are up to twice the schematic's ad and as. The
+   first drawing also had a join bar that shorted vdd to vss and a strap that stopped short of its
+   via, both caught by LVS, and an nsdm gap of 0.25 um, caught by KLayout's nsdm.1.
+
 Benches
 -------
 
