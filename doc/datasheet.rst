@@ -30,9 +30,8 @@ Block diagram
 
    trim0..trim4 ──► sentil_divider
 
-sentil_core, sentil_refres, sentil_divider and sentil_comparator are drawn and simulated from the
-extraction of their layouts. sentil_driver is not drawn yet and is simulated from its schematic
-with estimated wire loads.
+All five blocks are drawn and placed in one macro, sentil, which the integrator places as a hard
+block with the LEF, Liberty and Verilog views described under Integration below.
 
 Pins
 ----
@@ -53,9 +52,11 @@ Over tt (1.8 V, 27 C), ss_cold (ss, 1.55 V, 0 C, resistors and capacitors high) 
 1.98 V, 70 C, low), with 10 mismatch samples per corner for the threshold and 5 for the whole
 monitor. The table is written by ``doc/results.py`` from the sign-off run it names, and its
 column "Simulated on" says which blocks each figure simulates from their extraction and whether it
-comes from the model. signoff labels every whole-monitor row "on the schematic", because
-sentil_driver is still schematic. The rows marked with a block's name come from that block's own
-configuration, with that block extracted and the others schematic.
+comes from the model. Every whole-monitor row simulates the extraction of each of the five
+blocks, with the top level from its schematic and an estimated 20 fF on each net between blocks.
+The rows marked with a block's name come from that block's own configuration, with that block
+extracted and the others schematic, and the rows marked sentil_macro from the one flat extraction
+of the whole macro, wires included.
 
 .. include:: results.rst
 
@@ -214,6 +215,11 @@ operating-point value, and it holds the comparator's steering gates so that its 
 linear amplifier at the trip. The core's devices give most of the noise, then R1 and R0, the
 comparator and the divider.
 
+The model has a threshold noise of its own, from three block runs of ``.noise`` at each corner:
+the reference's noise at vref, the divider's at vtap and the comparator's referred to its input,
+each referred to the supply by the threshold's gain at code 16 (doc/model.rst). The figures above
+set it beside the whole-monitor estimate.
+
 Start-up and reset under faults
 -------------------------------
 
@@ -243,7 +249,7 @@ start-up bench's ±30% window, so that bench gives no settling time there.
 Layout
 ------
 
-Four blocks are drawn, each by a short gdstk script of its own under ``layout/`` on one small
+All five blocks are drawn, each by a short gdstk script of its own under ``layout/`` on one small
 module of drawing primitives, and each is clean in Magic's and KLayout's DRC and matches its
 schematic in netgen LVS (doc/layout.rst). Every row of the whole monitor simulates their
 extractions, and each block's own configuration runs one row of the specification with that
@@ -252,8 +258,8 @@ block extracted.
 +-------------------+---------------+------------+----------------------------------------------+
 | Block             | Size (um)     | Area (um²) | Matching                                     |
 +===================+===============+============+==============================================+
-| sentil_core       | 237 x 30.6    | 7,255      | ΔVth pair and mirror in common centroid,     |
-|                   |               |            | dummies at both row ends                     |
+| sentil_core       | 259.2 x 30.6  | 7,933      | ΔVth pair, mirror and the EA's pairs in      |
+|                   |               |            | common centroid, dummies at both row ends    |
 +-------------------+---------------+------------+----------------------------------------------+
 | sentil_refres     | 44.0 x 81.1   | 3,568      | R1 and R0 interleaved about one centre,      |
 |                   |               |            | dummies at both ends and in the middle       |
@@ -264,10 +270,13 @@ block extracted.
 | sentil_comparator | 135.5 x 30.8  | 4,165      | input pair and mirror load ABBA, with        |
 |                   |               |            | dummies                                      |
 +-------------------+---------------+------------+----------------------------------------------+
+| sentil_driver     | 92.5 x 23.1   | 2,138      | none; plain rows, the delay and filter       |
+|                   |               |            | capacitors beside them                       |
++-------------------+---------------+------------+----------------------------------------------+
 
 .. figure:: sentil_core_layout.png
 
-   sentil_core, 237 × 30.6 um: the pair row (M1, M2, MA1, MA2) at the bottom, the mirror row (M3,
+   sentil_core, 259.2 × 30.6 um: the pair row (M1, M2, MA1, MA2) at the bottom, the mirror row (M3,
    M4, M5, MA3, MA4) at the top, the start-up devices at their right ends and the three MIM
    capacitors right of the rows.
 
@@ -285,9 +294,90 @@ block extracted.
    sentil_comparator, 135.5 × 30.8 um: the mirror row, switches and input pair in the lower band,
    and the twelve pbias units in the bias row at the top.
 
-The pictures come from ``python3 layout/plot_layout.py``. sentil_driver is not drawn yet, and the
-five blocks are not yet placed in one macro, so the wiring between blocks is still the top level's
-20 fF estimate on each net.
+.. figure:: sentil_driver_layout.png
+
+   sentil_driver, 92.5 × 23.1 um: the five stacked supply-low nfets at the left, the sense,
+   delay, deglitch and output devices in one nfet and one pfet row, the filter capacitor in a gap
+   of the nfet row and the delay capacitor at the right.
+
+The pictures come from ``python3 layout/plot_layout.py``.
+
+Integration
+-----------
+
+The macro
+~~~~~~~~~
+
+``layout/sentil.py`` places the five blocks and draws the wires between them (doc/layout.rst,
+Macro). The vtap and vref pair runs side by side to the comparator between vss shields, and r1p
+and startbias, on which the start-up time depends, are shielded the same way.
+
+.. figure:: sentil_layout.png
+
+   sentil, 264.8 × 179.0 um: the divider and the reference resistors at the bottom, the core
+   across the middle, the driver and the comparator at the top, and the vdd and vss straps on the
+   right edge.
+
+The macro is 264.8 um wide and 179.0 um high, 47,409 um² or 0.047 mm² against the goal of
+0.06 mm² (sentil.area_um2 in the macro's configuration). The origin is its lower left corner.
+
++--------------+-------+-----------+----------------------------------------------------------+
+| Pin          | Metal | Direction | Place                                                    |
++==============+=======+===========+==========================================================+
+| vdd          | met4  | inout     | 2 um strap at x 260.24 to 262.24 um, full height         |
++--------------+-------+-----------+----------------------------------------------------------+
+| vss          | met4  | inout     | 2 um strap at x 262.84 to 264.84 um, full height         |
++--------------+-------+-----------+----------------------------------------------------------+
+| trim0..trim4 | met3  | input     | left edge, y 86.37, 87.60, 88.83, 90.06 and 91.29 um     |
++--------------+-------+-----------+----------------------------------------------------------+
+| rst_n        | met4  | output    | top edge, x 67.86 um                                     |
++--------------+-------+-----------+----------------------------------------------------------+
+
+Views
+~~~~~
+
+``make layout views`` draws the macro and writes its views to ``build/views``, from the layout
+and the schematic netlists, every time it runs. None of them is committed.
+
+============================= ==============================================================
+View                          Contents
+============================= ==============================================================
+sentil.lef                    CLASS BLOCK, size, pins on their own metal, obstructions over
+                              li1 to met4 outside the pins, antenna areas
+sentil_ss.lib, sentil_ff.lib  pins only, at ss, 0 C, 1.55 V and ff, 70 C, 1.98 V; area,
+                              pg_pins, is_macro_cell and dont_touch, 200 fF max_capacitance on
+                              rst_n
+sentil.v                      blackbox module sentil, vdd and vss under USE_POWER_PINS
+============================= ==============================================================
+
+The script reads the four files back and writes nothing if they disagree on a pin's name,
+direction or use, and signoff's lef check judges the LEF in the macro's configuration.
+
+Notes for the integrator
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The obstructions cover li1 to met4 over the whole outline, so only met5 may cross the macro.
+  Keep other wiring, above all fast digital nets, off the edge near the comparator and the core,
+  where vref and vtap run at nanoamperes.
+- Connect vdd and vss to the power grid along their straps. The monitored supply is the core's
+  own vdd, so do not filter it for the macro.
+- Tie or fuse each trim pin to vdd or vss before power-up, as the trim procedure sets it. Each
+  pin lands on one w = 4, l = 0.15 um switch gate, ANTENNAGATEAREA 0.6 um² in the LEF, so the
+  tie's wiring needs a diode if its metal breaks the antenna rule.
+- Load rst_n with no more than one core buffer and 200 fF of wire, as the benches do. Its
+  ANTENNADIFFAREA is 0.65 um².
+- The Liberty carries no timing arcs and no input capacitance. rst_n is an asynchronous reset
+  with the delays of the characteristics table.
+
+Schematic against the flat extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro's configuration runs monitor_corners and the rows that the wiring between blocks moves
+most on the one flat extraction. The whole monitor runs the same rows with the five blocks
+extracted and the top level from its schematic with an estimated 20 fF on each net. The worst
+figure of each:
+
+.. include:: macro_rows.rst
 
 Corners beyond sign-off
 -----------------------
@@ -312,8 +402,8 @@ What is not simulated or only estimated
 - The trim yield and code distribution come from the model. Its reference sources rest on 32
   samples per corner and agree with a 32-seed transistor run, but the comparator's offset and
   hysteresis rest on eight.
-- sentil_driver is simulated from its schematic with estimated wire loads, and the wiring between
-  blocks is the top level's 20 fF estimate on each net, since the macro is not drawn yet.
+- The whole-monitor rows take the wiring between blocks as an estimated 20 fF on each net. Only the
+  macro's rows, listed above, run on the real wiring.
 - The comparator's kick on VREF when its hold falls is 0.97% of VREF on the schematic, against
   the 1% band of ref_startup, so a few femtofarads more on its switching nodes would take that
   figure from about 30 us to about 75 us at ff_hot (doc/layout.rst).

@@ -1,11 +1,10 @@
 Layout
 ======
 
-Four of Sentil's five blocks are drawn: sentil_core, sentil_refres,
-sentil_divider and sentil_comparator. sentil_driver is not drawn yet and is
-simulated from its schematic. Each drawn block is one flat cell written by a
-short gdstk script of its own under ``layout/``, with its device table, rows
-and wiring. The shapes every script needs (rectangles, contact columns, a
+All five of Sentil's blocks are drawn: sentil_core, sentil_refres,
+sentil_divider, sentil_comparator and sentil_driver. Each drawn block is one
+flat cell written by a short gdstk script of its own under ``layout/``, with
+its device table, rows and wiring. The shapes every script needs (rectangles, contact columns, a
 single-finger transistor, a res_xhigh_po unit as the kit's generator draws it,
 a MIM capacitor and a channel of met2 tracks) sit in ``layout/primitives.py``.
 ``make layout`` writes every block to ``build/gds/BLOCK.gds``; the GDS is
@@ -14,11 +13,16 @@ built, never committed.
 Every drawn block has its own sign-off configuration of kind analog,
 ``signoff/BLOCK.toml``, which includes the specification's limits for that
 block. Its row runs the whole monitor with that block extracted and the other
-blocks' schematics. The whole-monitor configuration lists every drawn block
-with its layout, so each of its rows runs on the four extractions and the
-driver's schematic. Once drawn, a block's schematic carries no estimated wire
-loads. While drawing, ``signoff extract signoff/BLOCK.toml BLOCK`` runs the
-match in seconds.
+blocks' schematics. The whole-monitor configuration lists every block with its
+layout, so each of its rows runs on the five extractions, with the top level
+from its schematic and an estimated 20 fF on each net between blocks. Once
+drawn, a block's schematic carries no estimated wire loads. While drawing,
+``signoff extract signoff/BLOCK.toml BLOCK`` runs the match in seconds.
+
+``layout/sentil.py`` then places the five blocks and wires them into the macro,
+sentil, which an integrator places as a hard block. Its own configuration,
+``signoff/sentil_macro.toml``, checks it as one flat cell and simulates its flat
+extraction (Macro, below).
 
 The pictures are made with
 ``python3 layout/plot_layout.py build/gds/BLOCK.gds --out doc/BLOCK_layout.png``.
@@ -26,13 +30,17 @@ The pictures are made with
 +-------------------+---------------+------------+---------------------------+
 | Block             | Size (um)     | Area (um²) | Row of its configuration  |
 +===================+===============+============+===========================+
-| sentil_core       | 237 x 30.6    | 7,255      | ref_startup               |
+| sentil_core       | 259.2 x 30.6  | 7,933      | ref_startup               |
 +-------------------+---------------+------------+---------------------------+
 | sentil_refres     | 44.0 x 81.1   | 3,568      | vth_fall_trimmed          |
 +-------------------+---------------+------------+---------------------------+
 | sentil_divider    | 100.2 x 184.1 | 18,441     | vth_fall_trimmed          |
 +-------------------+---------------+------------+---------------------------+
 | sentil_comparator | 135.5 x 30.8  | 4,165      | hysteresis                |
++-------------------+---------------+------------+---------------------------+
+| sentil_driver     | 92.5 x 23.1   | 2,138      | ramp_release              |
++-------------------+---------------+------------+---------------------------+
+| sentil (macro)    | 264.8 x 179.0 | 47,409     | monitor_corners           |
 +-------------------+---------------+------------+---------------------------+
 
 Reference core, sentil_core
@@ -47,7 +55,7 @@ table at the top of the script.
 
 .. image:: sentil_core_layout.png
 
-The block is 237 um wide and 30.6 um high (7,255 um²). From the bottom up we have
+The block is 259.2 um wide and 30.6 um high (7,933 um²). From the bottom up we have
 the substrate tie under the vss rail, the pair row of nfets, two channels of
 met2 tracks, the mirror row of pfets in one n-well, and the well tie under the
 vdd rail. The start-up devices sit at the right end of both rows, and the three
@@ -63,21 +71,27 @@ source and drain are 0.29 um long, so the junctions equal the schematic's ad,
 as, pd and ps. Each row has a dummy at both ends with gate, source and drain on
 its rail, which LVS drops.
 
-+------------+-------+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-------+
-| Position   | 0     | 1   | 2   | 3   | 4   | 5   | 6   | 7   | 8   | 9   | 10  | 11  | 12    |
-+============+=======+=====+=====+=====+=====+=====+=====+=====+=====+=====+=====+=====+=======+
-| Pair row   | dummy | M1  | M1  | M2  | M1  | MA1 | M1  | MA2 | M1  | M2  | M1  | M1  | dummy |
-+------------+-------+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-------+
-| Mirror row | dummy | M5  | M4  | MA3 | M3  | M5  | M4  | M5  | M3  | MA4 | M4  | M5  | dummy |
-+------------+-------+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-------+
++------------+-------+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-------+
+| Position   | 0     | 1   | 2   | 3   | 4   | 5   | 6   | 7   | 8   | 9   | 10  | 11  | 12  | 13  | 14    |
++============+=======+=====+=====+=====+=====+=====+=====+=====+=====+=====+=====+=====+=====+=====+=======+
+| Pair row   | dummy | M1  | M1  | M2  | M1  | MA2 | MA1 | M1  | MA1 | MA2 | M1  | M2  | M1  | M1  | dummy |
++------------+-------+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-------+
+| Mirror row | dummy | M5  | M4  | MA3 | MA4 | M3  | M5  | M4  | M5  | M3  | MA4 | MA3 | M4  | M5  | dummy |
++------------+-------+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-----+-------+
 
-Every device in either row has its centroid at position 6. In the pair row M1
-takes positions 1, 2, 4, 6, 8, 10 and 11, and M2 takes 3 and 9. MA1 and MA2
-sit on either side of the centre. M1 and the dummies are nfet_01v8_lvt, with
-lvtn over each run of lvt units, and M2, MA1 and MA2 are nfet_01v8. In the
-mirror row M5 takes 1, 5, 7 and 11, M4 takes 2, 6 and 10, and M3 takes 4 and 8.
-The EA load, MA3 and MA4, is at 3 and 9. Every mirror unit is pfet_01v8_lvt,
-under one lvtn shape.
+Every device in either row has its centroid at position 7, the error
+amplifier's included. In the pair row M1 takes positions 1, 2, 4, 7, 10, 12
+and 13, and M2 takes 3 and 11. Each EA device is two parallel units of half
+width (xma1a and xma1b and so on in the schematic), so the EA pairs sit ABBA
+about the centre: MA1 at 6 and 8, MA2 at 5 and 9. MA1 goes inside because its
+gate is r1p, and the short pair keeps r1p's track short. M1 and the dummies
+are nfet_01v8_lvt, with lvtn over each run of lvt units, and M2, MA1 and MA2
+are nfet_01v8; the EA's half units are 1 um wide. In the mirror row M5 takes
+1, 6, 8 and 13, M4 takes 2, 7 and 12, and M3 takes 5 and 9. The EA load sits
+where its single units were, now as pairs: MA3 at 3 and 11, MA4 at 4 and 10,
+each unit 2 um wide. Every mirror unit is pfet_01v8_lvt, under one lvtn shape.
+The two rows have different pitches, so the pair row's centre is about 45 um
+left of the mirror row's.
 
 The start-up pfets xms3, xms7 and xms8 follow the mirror row in the same
 n-well. The sense units xms1a to xms1c (M1 units) and xms5 sit below them, on
@@ -163,7 +177,7 @@ check.
 | DRC                      | no violation in Magic's full rules or in the kit's KLayout    |
 |                          | deck                                                          |
 +--------------------------+---------------------------------------------------------------+
-| LVS                      | 32 devices and 10 ports match the schematic (signoff's count  |
+| LVS                      | 36 devices and 10 ports match the schematic (signoff's count  |
 |                          | in the run of 2026-12-23), which carries no estimated wire    |
 |                          | loads now that the block is drawn                             |
 +--------------------------+---------------------------------------------------------------+
@@ -188,6 +202,11 @@ and away from long tracks. The margin now comes from the circuit: a 6 x 6 um
 coupling capacitor on absent and a 1:21 injection mirror start the kick earlier
 and harder. In the crossings run of 2026-12-23, with four blocks extracted,
 the start-up after a 10 us ramp took 27.8 to 45.3 us.
+
+Splitting the error amplifier into half units lengthened the rows by two
+positions and added about 2 fF on r1p and 10 fF on d1. In the core's own
+configuration the start-up after a 10 us ramp at ss_cold went from 41.0 to
+44.5 us, and at tt from 38.0 to 38.9 us.
 
 Reference resistors, sentil_refres
 ----------------------------------
@@ -532,6 +551,317 @@ the top level reaches them from above.
 +------------------+-------+---------------------------------------------------------+
 | pbias            | met2  | left end of its track over the bias row                 |
 +------------------+-------+---------------------------------------------------------+
+
+Reset driver, sentil_driver
+---------------------------
+
+Floorplan
+~~~~~~~~~
+
+The reset driver is drawn by ``layout/sentil_driver.py``, with its device
+table, rows and track lists at the top of the script.
+
+.. image:: sentil_driver_layout.png
+
+The block is 92.5 um wide and 23.1 um high (2,138 um²). From the bottom up we
+have the substrate tie under the vss rail, the nfet row, a channel of four met2
+tracks, a channel of seven, the pfet row in one n-well, and the well tie under
+the vdd rail. The supply-low chain, five nfets of l = 20 um in series, would
+take 105 um as a row, so we stack it in five rows at the left end of the nfet
+row, 20.6 um wide and 8.7 um high, with the nfet channel's lower tracks passing
+over it. The delay capacitor stands right of the rows and the filter capacitor
+sits in a gap of the nfet row under xmp_filter_source. The pfet row sets the
+width.
+
+Rows
+~~~~
+
+Every unit is a single finger on its own diffusion, 0.5 um from its
+neighbours, with one gate contact. Units of l = 1 um and longer have 0.29 um
+source and drain, so their junctions equal the schematic's ad, as, pd and ps.
+Nothing in the driver is matched, so the rows have no dummies.
+
+The nine units with a shorter gate (the l = 0.15 um output devices and
+bias_absent inverter, and xmn_bias_present with l = 0.5 um) are drawn by
+``Drawing.short_transistor``, which we added to ``layout/primitives.py``. Its
+gate contact sits on a poly pad wider than the gate, and its source and drain
+are 0.545 um long (0.37 um at l = 0.5 um), so that the gate strap clears the
+source and drain straps beside it by 0.18 um. At 0.29 um the three straps of
+one unit would overlap. Their junctions are therefore up to twice the
+schematic's, about 0.1 fF more on each of those nodes in the extraction.
+
++-----------+--------------------------------------------------------------------------------+
+| Row       | Left to right                                                                  |
++===========+================================================================================+
+| pfet row  | xmp_low, xmp_charge, xmp_gate, xmp_bias, xmp_bias_present, xmp_bias_absent,    |
+|           | xmp_bias_ok, xmp_supply_ok, xmp_halt_b, xmp_halt_a, xmp_waiting, xmp_hold_n,   |
+|           | xmp_hold, xmp_filter_source, xmp_filter, xmp_out_a, xmp_out_b, xmp_out_c       |
++-----------+--------------------------------------------------------------------------------+
+| nfet row  | the chain xmn_low_1 to xmn_low_5, xmn_bias_a, xmn_bias_b, xmn_bias_present,    |
+|           | xmn_bias_absent, xmn_bias_ok, xmn_supply_ok, xmn_halt_b, xmn_halt_a,           |
+|           | xmn_clear, xmn_waiting, xmn_hold_n, xmn_hold, xcfilter, xmn_filter_sink,       |
+|           | xmn_filter, xmn_out_a, xmn_out_b, xmn_out_c                                    |
++-----------+--------------------------------------------------------------------------------+
+
+The bias-present sense stands as one column: xmp_bias, xmp_bias_present and
+xmp_bias_absent over xmn_bias_a, xmn_bias_b, xmn_bias_present and
+xmn_bias_absent, so bias_sense and bias_present stay within a few um of their
+devices. The output nfets are right-aligned under the output pfets.
+
+The chain has xmn_low_5 in its bottom row, with its source on the rail, and
+xmn_low_1 in its top row, with its drain (supply_low) at the right end. Each
+node between two rows is one met1 strap, alternately at the right and left
+ends, and the five gate contacts lie on one met1 spine up the middle, which
+meets vlow's track. The script names source and drain of some chain units the
+other way round from the schematic, which LVS permits. The series nodes of the
+rows, charge, filter_up, out_1, out_2, halt_m and filter_down, are each one met1
+bar from a drain to the next source.
+
+Routing
+~~~~~~~
+
+Each gate, drain and off-rail source goes up or down on a met1 strap to a met2
+track in its row's channel, and each rail source goes straight to its rail.
+Nets used by both rows cross between the channels on met1 links, placed near
+the middle of their devices at a column that no strap uses, as in the core.
+Most nets are short, so nets whose spans do not overlap share a track end to
+end, and the script stops with an error if two of them come within 1 um. Each
+channel carries 17 nets, the pfet row's counting a vdd shield, on 4 and 7
+tracks.
+
++-------------+----------------------------------------------------------------------+
+| Channel     | Tracks, from the row outwards; nets on one track left to right       |
++=============+======================================================================+
+| nfet row    | vlow, bias_present, bias_ok, delay, hold, nbias, cmp, rst_n;         |
+|             | r1n, supply_low, halt; bias_sense, supply_ok, waiting;               |
+|             | bias_absent, hold_n, cmp_slow                                        |
++-------------+----------------------------------------------------------------------+
+| pfet row    | pbias, cmp; startbias, vdd shield; supply_low, waiting; halt, rst_n; |
+|             | delay; bias_sense, bias_present, bias_ok, hold_n, cmp_slow;          |
+|             | bias_absent, supply_ok, hold                                         |
++-------------+----------------------------------------------------------------------+
+
+pbias sets the core's currents, and the comparator's section shows how little
+coupling from a switching net it takes to kick VREF through it. So pbias runs
+next to the pfet gates, with startbias and then a vdd shield beside it, the
+shield tied to xmp_filter_source's source. The extraction puts 0.23 fF from
+halt, 0.20 fF from waiting, 0.15 fF from hold_n and 0.06 fF from hold on pbias,
+from the straps that cross its track and the devices beside xmp_charge and
+xmp_filter_source. waiting and hold fall and hold_n rises at release, so their
+kicks partly cancel.
+
+bias_present is the slowest node in the release. When the core starts,
+xmp_bias_present pulls it up with a fraction of a nanoampere, and a few
+femtofarads more delay halt by microseconds. In the first floorplan
+xmp_bias_present stood at the left end of the pfet row, 18 um from its nfet,
+and bias_present ran beside supply_low, which falls just as bias_present has to
+rise. It carried 7.3 fF of wiring, 1.4 fF of it to supply_low, and the release
+after a 10 us ramp at ss_cold took 140.2 us. The sense column brings
+bias_present to 4.7 fF, with 0.12 fF to supply_low, and the release to 136.7 us.
+Of the rest, 1.1 fF comes from bias_absent, mostly through the inverter's own
+gate and drain straps, which run side by side from the short gate.
+
+Capacitors
+~~~~~~~~~~
+
++-----------+-----------+-----------+--------------+
+| Device    | Size (um) | Top plate | Bottom plate |
++===========+===========+===========+==============+
+| xcdelay   | 18 x 18   | delay     | vss          |
++-----------+-----------+-----------+--------------+
+| xcfilter  | 4 x 4     | cmp_slow  | vss          |
++-----------+-----------+-----------+--------------+
+
+Each top plate is reached by the capacitor's met4 bar, as in the core. xcdelay's
+bar runs out into the 2.6 um lane between the rows and the capacitor, and
+xcfilter's rises on a met4 strip above the capacitor, each to a via3 and via2
+onto its net's track, 1.4 um or more from every capm. Each bottom plate goes
+down to the substrate rail through a met3 tab on its left side. The block uses
+no met3 or met4 outside these shapes, so the top level may route on met3 and
+met4 across everything but the two capacitors, their plate tabs, xcfilter's
+strip (x 55.9 to 56.7, y up to 8.6) and xcdelay's landing in the lane (x 71.0
+to 74.2, y 10.7 to 12.1).
+
+Ports
+~~~~~
+
+Every port is labelled in the top cell with a label and a pin shape on its
+metal. Places are the label's centre, measured in the cell's own coordinates,
+whose outline runs from (−1.0, −0.5) to (91.5, 22.6) um. hold, nbias, cmp and
+rst_n lie inside the block on their tracks, so the top level reaches them from
+above, with nothing of the block on met3 there.
+
++-----------+-------+-------------------------------------------------------+
+| Port      | Metal | Place                                                 |
++===========+=======+=======================================================+
+| vss       | met1  | rail along the bottom edge, y = 0, across the block   |
++-----------+-------+-------------------------------------------------------+
+| vdd       | met1  | rail along the top, y = 21.72, from x = −1.0 to 71.1  |
++-----------+-------+-------------------------------------------------------+
+| vlow      | met2  | left end of its track, (−0.7, 4.63)                   |
++-----------+-------+-------------------------------------------------------+
+| r1n       | met2  | left end of its track, (−0.7, 5.63)                   |
++-----------+-------+-------------------------------------------------------+
+| startbias | met2  | left end of its track, (−0.7, 14.13)                  |
++-----------+-------+-------------------------------------------------------+
+| pbias     | met2  | left end of its track, (−0.7, 15.13)                  |
++-----------+-------+-------------------------------------------------------+
+| hold      | met2  | on its track over xmp_hold, (53.5, 9.13)              |
++-----------+-------+-------------------------------------------------------+
+| nbias     | met2  | on its track over xmn_filter_sink, (61.0, 4.63)       |
++-----------+-------+-------------------------------------------------------+
+| cmp       | met2  | on its track over xmn_filter, (64.3, 4.63)            |
++-----------+-------+-------------------------------------------------------+
+| rst_n     | met2  | on its track over the output nfets, (68.9, 4.63)      |
++-----------+-------+-------------------------------------------------------+
+
+Checks
+~~~~~~
+
+The driver has its own sign-off configuration of kind analog,
+``signoff/sentil_driver.toml``, with the locked row ramp_release on the
+extracted driver. Its deck is the whole-monitor ramp bench, which includes the
+schematics of the other blocks. While drawing,
+``signoff extract signoff/sentil_driver.toml sentil_driver`` runs the match in
+a second. The figures below are from
+``signoff run -j 2 signoff/sentil_driver.toml`` of 2026-12-23, which ended
+SIGNOFF PASS.
+
++------------+-----------------------------------------------------------------+
+| Check      | Result                                                          |
++============+=================================================================+
+| DRC        | no violation in Magic's full rules or in the kit's KLayout deck |
++------------+-----------------------------------------------------------------+
+| LVS        | 42 devices and 10 ports match the schematic, which carries no   |
+|            | estimated wire loads now that the block is drawn                |
++------------+-----------------------------------------------------------------+
+| Extraction | capacitance only, 185.5 fF of wiring                            |
++------------+-----------------------------------------------------------------+
+
++---------+---------------------+---------------------+
+| Corner  | Release, 10 us ramp | Release, 10 ms ramp |
++=========+=====================+=====================+
+| tt      | 102.7 us            | 28.1 us             |
++---------+---------------------+---------------------+
+| ss_cold | 136.7 us            | 22.1 us             |
++---------+---------------------+---------------------+
+| ff_hot  | 73.7 us             | 23.9 us             |
++---------+---------------------+---------------------+
+
+The limit is 200 us. The schematic without its old wire estimates released in
+117.6 us after the 10 us ramp at ss_cold in the same configuration
+(``signoff sim signoff/sentil_driver.toml ramp --corner ss_cold --schematic``).
+Most of the 19 us between the two is the bias-present sense (see Routing
+above). The rest lies in the delay and the deglitch filter, whose nodes carry
+17 fF and 7.9 fF of wiring beside their capacitors. The whole-monitor
+configuration now lists the driver's layout as well.
+
+Macro, sentil
+-------------
+
+Floorplan
+~~~~~~~~~
+
+``layout/sentil.py`` places the five drawn blocks as references in one cell,
+sentil, and draws the wires between them. It reads each block from
+``build/gds`` and takes its outline and the metal under every port label from
+the GDS, so a block may change size or move a pin without an edit here. The
+placement table at the top of the script gives each block's row and
+orientation. The script stops with a message when a block is missing or a pin
+has moved out of its route's reach, and before it writes the GDS it checks each
+top-level wire against the other nets, against the blocks' own met2 to met4,
+and for 1.5 um of clearance from every capacitor.
+
+.. image:: sentil_layout.png
+
+The macro is 264.8 um wide and 179.0 um high, 47,409 um² or 0.047 mm² against
+the goal of 0.06 mm², and the blocks fill 76% of it. The core runs across the
+middle, because every other block connects to it, and at 259 um it sets the
+macro's width. Below it we have the divider, turned by 90 degrees, and the
+reference resistors, flipped so that their pads face up. Above it sit the
+driver and the comparator.
+
+Routing
+~~~~~~~
+
+Wires between blocks run on met3 across and met4 up and down, on a 1 um pitch.
+The blocks use met3 and met4 only on their capacitors and on the r1n riser of
+sentil_refres. A channel of 4.6 um under the core and one of 11.3 um over it
+hold the runs, and over the core every run keeps 1.5 um from the core's
+capacitors. absent is used by the core alone, so it has no top-level wire.
+
++-----------+---------------------------------------------------------------------------+
+| Net       | Route                                                                     |
++===========+===========================================================================+
+| vtap,     | vtap rises from the divider through the core and vref joins it one pitch  |
+| vref      | away from the core's vref track. The two turn side by side over the core  |
+|           | into the comparator's inp and inn, with vss runs above and below and vss  |
+|           | uprights on both sides, away from rst_n and the trim pins.                |
++-----------+---------------------------------------------------------------------------+
+| r1p       | straight up from the resistors' pad into the core, between vss uprights   |
++-----------+---------------------------------------------------------------------------+
+| startbias | divider to the core's pin, then on to the driver, between vss runs and    |
+|           | uprights the whole way; nothing crosses it                                |
++-----------+---------------------------------------------------------------------------+
+| r1n, vlow | from the core to the driver on their own levels; vss runs part vlow from  |
+|           | r1n and from hold                                                         |
++-----------+---------------------------------------------------------------------------+
+| cmp, hold | comparator to driver on the top levels, a vss run between them             |
++-----------+---------------------------------------------------------------------------+
+| pbias,    | eaout meets pbias by one met3 jumper; pbias rises to the comparator and   |
+| nbias     | the driver, nbias straight up to the driver                               |
++-----------+---------------------------------------------------------------------------+
+
+The first channel plan put runs 1 um apart for 75 to 130 um, and the flat
+extraction showed 10.3 fF between cmp and hold and 7.9 fF between r1n and vlow.
+vlow is a high-impedance tap, so a hold edge could have kicked the supply-low
+sense. The vss runs between them cost 2 um of channel height and bring r1n to
+vlow down to 2.4 fF.
+
+Pins
+~~~~
+
+Each pin is a metal piece of its own with a pin shape and a label on the same
+layer, in the macro's own coordinates with the origin at its lower left corner.
+
++--------------+-------+---------------------------------------------------------+
+| Pin          | Metal | Place                                                   |
++==============+=======+=========================================================+
+| vdd          | met4  | 2 um strap at x 260.24 to 262.24 um, full height        |
++--------------+-------+---------------------------------------------------------+
+| vss          | met4  | 2 um strap at x 262.84 to 264.84 um, full height        |
++--------------+-------+---------------------------------------------------------+
+| trim0..trim4 | met3  | left edge, y 86.37, 87.60, 88.83, 90.06 and 91.29 um    |
++--------------+-------+---------------------------------------------------------+
+| rst_n        | met4  | top edge, x 67.86 um                                    |
++--------------+-------+---------------------------------------------------------+
+
+Views
+~~~~~
+
+``make views`` runs ``layout/views.py`` on the macro's GDS and the schematic
+netlists and writes the LEF, a pins-only Liberty at the slow and fast corners
+and a Verilog blackbox to ``build/views``. The LEF's size and pins come from the
+layout. Its obstructions cover every metal layer in use from li1 to met4 outside
+the pins, so an integrator routes over the macro on met5 only. The trim pins
+carry ANTENNAGATEAREA, the area of the switch gates that each reaches (one
+w = 4, l = 0.15 um gate, 0.6 um²), and rst_n carries ANTENNADIFFAREA from the
+driver's output drains (0.65 um²). The script reads the four files back and
+writes nothing when they disagree on a pin's name, direction or use.
+signoff's lef check judges the LEF in the macro's configuration.
+
+Checks
+~~~~~~
+
+``signoff/sentil_macro.toml`` checks the macro as one flat cell against
+``netlist/sentil.spice`` and the five block netlists, so the top level's
+schematic holds only the block instances; the wire estimates of the other
+configurations live in ``netlist/sentil_wire_load.spice``, set to zero here. It
+simulates monitor_corners and the project rows that wiring between blocks moves
+most on the one flat extraction. ``tests/faults/macro_inputs_crossed.patch``
+crosses the vtap and vref pair at the comparator's inputs in the script; the
+macro stays clean in DRC and LVS catches it. The macro's run figures are in the
+datasheet.
 
 Checks of the drawn blocks
 --------------------------
