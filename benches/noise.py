@@ -34,7 +34,7 @@ CORE = "sentil_core"
 
 def includes(environment, cells):
     paths = [bench.check_path(environment.header)] + [bench.check_path(path) for path in cells]
-    paths += [bench.check_path(bench.TOP_LEVEL), bench.check_path(bench.WIRE_LOAD)]
+    paths.append(bench.check_path(bench.WIRE_LOAD))
     if not deck.defines_subckt(environment.netlist, deck.BUFFER_CELL):
         paths.append(bench.check_path(Path(deck.write_buffer_cell(str(environment.folder)))))
     return [str(path) for path in paths]

@@ -8,6 +8,7 @@ from .session import Session, SimulationError
 from .waveform import crossing, read_wrdata, released_at
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP_CELL = "sentil"
 TOP_LEVEL = ROOT / "netlist" / "sentil.spice"
 WIRE_LOAD = ROOT / "netlist" / "sentil_wire_load.spice"
 BLOCKS = ("sentil_core", "sentil_refres", "sentil_divider", "sentil_comparator", "sentil_driver")
@@ -65,8 +66,15 @@ class Environment:
 
 
 def schematics_missing(netlist):
-    """Schematics of the blocks that the run's netlist leaves out, which the top level instantiates."""
-    return [ROOT / "netlist" / f"{block}.spice" for block in BLOCKS if not deck.defines_subckt(netlist, block)]
+    """The top level and the schematics of the blocks that the run's netlist leaves out.
+
+    A drawn macro's netlist defines sentil itself, flat, and then nothing is added: ngspice would
+    only warn that a second sentil is ignored.
+    """
+    if deck.defines_subckt(netlist, TOP_CELL):
+        return []
+    blocks = [ROOT / "netlist" / f"{block}.spice" for block in BLOCKS if not deck.defines_subckt(netlist, block)]
+    return [TOP_LEVEL] + blocks
 
 
 def check_path(path):
@@ -91,8 +99,9 @@ class Part:
         self.ripple = ripple
         self.runs = 0
 
-        includes = [check_path(path) for path in (environment.header, environment.netlist, TOP_LEVEL, WIRE_LOAD)]
+        includes = [check_path(path) for path in (environment.header, environment.netlist)]
         includes += [check_path(path) for path in schematics_missing(environment.netlist)]
+        includes.append(check_path(WIRE_LOAD))
         if not deck.defines_subckt(environment.netlist, deck.BUFFER_CELL):
             includes.append(check_path(Path(deck.write_buffer_cell(str(self.folder)))))
         deck_path = self.folder / f"{name}.cir"

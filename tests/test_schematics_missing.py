@@ -1,0 +1,25 @@
+from sentil import bench
+
+
+def write(folder, name, cells):
+    path = folder / name
+    path.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    return path
+
+
+def test_leaves_only_get_the_top_level_and_the_other_blocks(tmp_path):
+    netlist = write(tmp_path, "cells.spice", ["sentil_core", "sentil_driver"])
+    found = bench.schematics_missing(netlist)
+    assert found[0] == bench.TOP_LEVEL
+    assert [path.stem for path in found[1:]] == ["sentil_refres", "sentil_divider", "sentil_comparator"]
+
+
+def test_every_leaf_given_leaves_the_top_level_alone(tmp_path):
+    netlist = write(tmp_path, "cells.spice", bench.BLOCKS)
+    assert bench.schematics_missing(netlist) == [bench.TOP_LEVEL]
+
+
+def test_flat_macro_gets_nothing(tmp_path):
+    # a second sentil would only be ignored by ngspice, with a warning that stops the session
+    netlist = write(tmp_path, "cells.spice", ["sentil"])
+    assert bench.schematics_missing(netlist) == []
