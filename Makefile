@@ -8,16 +8,16 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The whole monitor runs on six cores while the drawn blocks' own configurations run one after
-# another on two. Every configuration runs even when another fails, and the whole monitor's report
-# is printed once it ends.
-BLOCK_CONFIGS = sentil_core sentil_refres sentil_divider sentil_comparator sentil_driver
+# The whole monitor runs on six cores while the drawn blocks' own configurations and the macro's
+# run one after another on two. Every configuration runs even when another fails, and the whole
+# monitor's report is printed once it ends.
+DRAWN_CONFIGS = sentil_core sentil_refres sentil_divider sentil_comparator sentil_driver sentil_macro
 
 signoff: deps layout views
 	mkdir -p build
 	status=0; \
 	signoff run -j 6 signoff/sentil.toml > build/signoff_sentil.log 2>&1 & whole=$$!; \
-	for config in $(BLOCK_CONFIGS); do signoff run -j 2 signoff/$$config.toml || status=1; done; \
+	for config in $(DRAWN_CONFIGS); do signoff run -j 2 signoff/$$config.toml || status=1; done; \
 	wait $$whole || status=1; \
 	cat build/signoff_sentil.log; \
 	exit $$status

@@ -203,8 +203,8 @@ The landing with sentil_core drawn, the model and the datasheet was read against
 specification and the project, and run against held-out cases at the allowed crossings. Each
 serious case below has a run that fails on the landed design, or shows that it cannot run, and
 passes on the present one. All runs named here were made on 2026-12-23 with ``signoff sim`` at the
-corner given, on the landed commit and on the present tree. R22 and R23 go with the drawn macro
-and are not built yet.
+corner given, on the landed commit and on the present tree. R22 and R23 were built with the
+drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -264,15 +264,24 @@ and are not built yet.
      - The EA's devices sit at positions 3, 5, 7 and 9 of the core's rows, so each EA pair is split
        by up to 66 um, and the layout document says every device is centred.
      - minor
-     - Not built yet: each EA pair is split into two units about the rows' centre with the drawn
-       macro.
-     - LVS of sentil_core; doc/layout.rst.
+     - Each EA device is two parallel units of half width: MA1 and MA2 nfet_01v8 w = 1, l = 4,
+       MA3 and MA4 pfet_01v8_lvt w = 2, l = 10. Each pair sits about position 7 of the 15
+       positions of both rows, MA1 inside MA2 since its gate is r1p, and doc/layout.rst gives
+       every device's place.
+     - LVS of sentil_core, 36 devices. ``signoff run`` of sentil_core on 2026-12-23: SIGNOFF PASS,
+       ref_startup 44.5 us at ss_cold against 41.0 us before. ``signoff sim`` of the loop at tt:
+       57.7 deg against 55.4 deg before. The row reads the layout, so no run fails on the old one;
+       the old placement is kept in doc/failures.rst.
    * - R23
      - The model has no noise of its own.
      - minor
-     - Not built yet: the model bench takes each block's noise from its own .noise run, with the
-       drawn macro.
-     - model bench
+     - The model bench runs ``.noise`` on the reference (at vref), the divider (at vtap) and the
+       comparator (referred to its input), each with its poly resistors linear, and refers them
+       to the supply by the threshold's gain at code 16 (``sentil/block_noise.py``).
+     - Model bench, ``signoff sim`` at tt on 2026-12-23: 212.5 uV at vref, 20.9 uV at vtap,
+       59.3 uV at the comparator, 1.187 mV rms at the supply against 1.2 to 1.25 mV from the
+       whole-monitor .noise run; doc/figures.rst for each corner. ``tests/test_block_noise.py``
+       holds known answers for the gain and the sum.
    * - R24
      - The ramp bench took the rising threshold from a 0.1 V/ms sweep, which the comparator's delay
        lifts by about 2.3 mV, so a 100 ms ramp released below the figure and held_pct read 100%.
@@ -288,8 +297,8 @@ Review of the drawn-macro plan
 ------------------------------
 
 The plan for drawing the remaining blocks and the macro was read against the specification, the
-plan, the limits files, signoff's documentation and the project. R26, R28 and R29 go with the
-macro and stand in ``signoff/pending`` under sentil_macro.
+plan, the limits files, signoff's documentation and the project. R26, R28 and R29 were built with
+the macro.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +323,14 @@ macro and stand in ``signoff/pending`` under sentil_macro.
    * - R26
      - The top level's 20 fF wire estimates are ideal capacitors, which the macro's LVS refuses.
      - serious
-     - Not built yet: they move into a wire-load file with the macro.
-     - sentil_macro LVS
+     - The top level holds only its five block instances. The eleven estimates sit in
+       ``netlist/sentil_wire_load.spice`` on the nets of the placed part, xdut, and take their value
+       from the configuration: 20 fF where the top level is a schematic, zero in the macro's
+       configuration, whose extraction has the wires. The command benches add the top level and
+       the missing schematics only when the run's netlist lacks them.
+     - sentil_macro LVS, which matches. On the first macro run the monitor bench stopped at every
+       corner with "redefinition of .subckt sentil, ignored", a second sentil beside the flat one;
+       ``tests/test_schematics_missing.py`` keeps that case.
    * - R27
      - The bias-sense repair of R20 cannot reach 10 us on absent inside the budget, because absent
        carries about 120 fF.
@@ -330,14 +345,24 @@ macro and stand in ``signoff/pending`` under sentil_macro.
      - Only monitor_corners would see the wiring between blocks, and absent, r1p and startbias
        cross the macro under no routing rule.
      - serious
-     - Not built yet: project rows on the macro's flat extraction and shielded routing.
-     - sentil_macro
+     - vref and vtap run as one pair between vss runs and uprights, and r1p and startbias are
+       shielded the same way (absent is the core's alone). The macro's configuration runs
+       monitor_corners and the rows ramp_10us_release, reset_delay, collapse_fall,
+       collapse_report, cold_start and dead_start on the one flat extraction.
+     - Those rows in sentil_macro.toml; the datasheet sets each beside the same row of the whole
+       monitor. The first macro run found 1.08 fF between hold and pbias, which lifted the kick on
+       VREF at release to 1.44% at ff_hot and the start-up figure to 78.7 us; with pbias moved off hold
+       it reads 22.6 us (doc/failures.rst).
    * - R29
      - An integrator needs a Liberty and a Verilog view whose pins match the LEF, and antenna
        figures on the trim pins.
      - serious
-     - Not built yet: views written at build time with the macro.
-     - sentil_macro
+     - ``make views`` writes the LEF (ANTENNAGATEAREA 0.6 um² on each trim pin, ANTENNADIFFAREA on
+       rst_n), a pins-only Liberty at ss, 0 C, 1.55 V and ff, 70 C, 1.98 V, and a Verilog
+       blackbox, from the layout and the netlists. The script reads them back and writes nothing
+       when they disagree on a pin.
+     - signoff's lef check in sentil_macro.toml; ``tests/test_views.py`` (antenna known answers,
+       views that disagree in either order, missing pins and garbled inputs).
 
 Changes to the plan
 -------------------

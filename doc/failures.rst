@@ -228,6 +228,40 @@ Short driver devices under the row primitive
    first drawing also had a join bar that shorted vdd to vss and a strap that stopped short of its
    via, both caught by LVS, and an nsdm gap of 0.25 um, caught by KLayout's nsdm.1.
 
+Top-level runs too close to the core's capacitors
+   The first runs over the core came 0.85 um from a capacitor, which broke Magic's capm.11 (1.34
+   um to unrelated met3) and KLayout's capm.2b (1.2 um to the bottom plate). The levels over the
+   core now start 1.5 um above it, and the script checks that clearance from every block
+   capacitor before it writes the GDS.
+
+Top-level runs coupling into vlow
+   The first channel plan put runs 1 um apart for 75 to 130 um. The flat extraction showed 10.3 fF
+   between cmp and hold, 7.9 fF between r1n and vlow and 5.8 fF between hold and vlow, so a hold
+   edge could kick the supply-low sense on its resistor tap. vss runs now part them, at 2 um of
+   channel height, and r1n to vlow is 2.4 fF.
+
+hold beside pbias on the macro
+   The first macro put 1.08 fF between hold and pbias, against 0.06 fF in the blocks' own
+   extractions. hold falls at release, and through pbias it kicked VREF by 1.44% at ff_hot after
+   a 10 us cold ramp. The start-up rows settle to 1%, so cold_start read 78.7 us there, the time
+   of the release and not of the start-up. With that one capacitor taken out of the netlist the
+   kick was 0.95%. The coupling came from both pbias risers, which crossed hold's run and
+   ran 0.95 um from its riser. pbias now reaches the comparator from the far end of the core's
+   track and the driver two pitches left of hold, with a vss upright between them: hold to pbias
+   is 0.064 fF and cold_start reads 22.6 us at ff_hot (``signoff sim``, 2026-12-23).
+
+Release kick at the edge of the settling band
+   With all five blocks extracted and the top level from its schematic, the kick on VREF when the
+   comparator's hold falls peaks at 1.01% at ff_hot, just over ref_startup's 1% band, so the
+   settling time is taken after the release: cold_start reads 77.1 us there against about 31 us
+   below the band. Taking the driver's and the start-up's couplings to pbias out of the netlist
+   did not move it, so it is the comparator's own switching, as in the comparator's first layout.
+   A 20 × 20 um capacitor on VREF in place of 15 × 15 um brings the kick to 0.76% and the figure
+   to 31.6 us, but the VREF node's time constant goes from about 4.5 to 8 us, past the 5 us the
+   start-up delay is sized for, and ss_cold's start-up from 44.7 to 54.4 us (runs of the
+   extracted netlists by hand, 2026-12-23). We kept 15 × 15 um. The rows hold, and the figure is
+   stated in the datasheet as the release time at ff_hot.
+
 Benches
 -------
 
@@ -353,6 +387,13 @@ A mismatch sample at the edge of the VREF window
    One mismatch sample at ff_hot and 0 C sat at +10.1% of the designed VREF with every other check
    of the reference block met. The block runs keep the 10% window for nominal devices and allow
    15% for samples, so that a real part is not thrown out as a dead core.
+
+A second top level beside the flat macro
+   The command benches included the top level's schematic after the run's netlist. On the macro
+   the netlist already defines sentil, flat, so ngspice warned that the second one was ignored,
+   and the session stops on any warning: the monitor bench gave no figure at any corner. The
+   benches now add the top level and the missing blocks' schematics only when the netlist lacks
+   them.
 
 Per-device noise lost to a save list
    With a ``.save`` list in the noise deck, ngspice's ``.noise`` dropped the per-device vectors,

@@ -808,8 +808,10 @@ capacitors. absent is used by the core alone, so it has no top-level wire.
 +-----------+---------------------------------------------------------------------------+
 | cmp, hold | comparator to driver on the top levels, a vss run between them             |
 +-----------+---------------------------------------------------------------------------+
-| pbias,    | eaout meets pbias by one met3 jumper; pbias rises to the comparator and   |
-| nbias     | the driver, nbias straight up to the driver                               |
+| pbias,    | eaout meets pbias by one met3 jumper. pbias rises right of the comparator |
+| nbias     | to its track, and steps left over the core's edge to rise into the driver |
+|           | two pitches left of hold, with a vss upright between them; neither riser  |
+|           | crosses cmp or hold. nbias goes straight up to the driver.                |
 +-----------+---------------------------------------------------------------------------+
 
 The first channel plan put runs 1 um apart for 75 to 130 um, and the flat
@@ -817,6 +819,15 @@ extraction showed 10.3 fF between cmp and hold and 7.9 fF between r1n and vlow.
 vlow is a high-impedance tap, so a hold edge could have kicked the supply-low
 sense. The vss runs between them cost 2 um of channel height and bring r1n to
 vlow down to 2.4 fF.
+
+pbias first rose beside the comparator and just right of the core's
+capacitors, so both its risers crossed hold's run and the driver's ran 0.95 um
+from hold's. That put 1.08 fF between hold and pbias, and the fall of hold at
+release kicked VREF by 1.44% at ff_hot, which held the 10 us cold start at
+78.7 us against the 1% band. With the risers moved out of the way of cmp and
+hold and the vss upright in place, hold to pbias is 0.06 fF, as in the blocks
+alone, cmp to pbias is 0.03 fF, and the cold start at ff_hot settles in
+22.6 us.
 
 Pins
 ~~~~

@@ -406,8 +406,11 @@ def build(path):
     wire("vlow", [(vlow_x, y), (vlow_x, high[6]), (vlow_land, high[6]), target.at(vlow_land)])
     drop(target, *target.at(vlow_land))
 
-    # pbias: eaout meets pbias in the core; pbias rises beside the comparator to its track, and
-    # under the driver to the driver's track, left of the driver's filter capacitor
+    # pbias: eaout meets pbias in the core; pbias rises right of the comparator to its track, and
+    # left of hold's riser to the driver's track
+    # pbias sets the core's currents, so an edge of hold or cmp on it kicks VREF. Neither riser
+    # crosses the runs from the comparator to the driver, and a vss upright parts the driver's
+    # riser from hold's.
     eaout, pbias = core.port("eaout"), core.port("pbias")
     x = pbias.over(eaout.x0 + 10.0)
     (_, eaout_y), (_, pbias_y) = eaout.at(x), pbias.at(x)
@@ -415,21 +418,27 @@ def build(path):
         macro.cut(VIA2, x, y, 0.2)
     macro.rect("pbias", MET3, x - PAD / 2, eaout_y - PAD / 2, x + PAD / 2, pbias_y + PAD / 2)
 
+    # up from the right end of the core's track, clear of the end of its vref track
     target = comparator.port("pbias")
-    x = pbias.over(comparator.x0 - BLOCK_GAP / 2)
-    landing = target.at(comparator.x0)
+    x = pbias.at(pbias.x1)[0]
+    landing = target.at(comparator.x1)
     drop(pbias, x, pbias_y)
     wire("pbias", [(x, pbias_y), (x, landing[1]), landing])
     drop(target, *landing, MET3)
 
     # The core's capacitors lie under the driver's left part, with met3 and met4 of their own, so
-    # the driver's pbias rises just right of them.
+    # the driver's pbias leaves the core just right of them and steps left under the vss run on
+    # level 1, to rise two pitches left of hold.
     target = driver.port("pbias")
     capacitors = max(box[2] for box in core.metal(MET4) if box[2] < driver.x1)
-    x = target.over(capacitors + 1.3)
+    x = pbias.over(capacitors + 1.3)
+    step = snap(core.y1 + 0.5)
+    hold_land = driver.port("hold").at(driver.x0)[0]
+    riser = target.over(hold_land - 2 * PITCH)
     drop(pbias, x, pbias_y)
-    wire("pbias", [(x, pbias_y), target.at(pbias.over(x))])
-    drop(target, *target.at(x))
+    wire("pbias", [(x, pbias_y), (x, step), (riser, step), target.at(riser)])
+    drop(target, *target.at(riser))
+    shield(hold_land - PITCH, high[7], target.at(riser)[1], (high[7], high[9]))
 
     # nbias straight up from the core
     target = driver.port("nbias")
