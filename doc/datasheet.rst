@@ -404,9 +404,11 @@ What is not simulated or only estimated
   hysteresis rest on eight.
 - The whole-monitor rows take the wiring between blocks as an estimated 20 fF on each net. Only the
   macro's rows, listed above, run on the real wiring.
-- The comparator's kick on VREF when its hold falls is 0.97% of VREF on the schematic, against
-  the 1% band of ref_startup, so a few femtofarads more on its switching nodes would take that
-  figure from about 30 us to about 75 us at ff_hot (doc/layout.rst).
+- The comparator's kick on VREF when its hold falls sits at the edge of ref_startup's 1% band.
+  With the five blocks extracted and the top level from its schematic it peaks at 1.01% at
+  ff_hot, so ref_startup and cold_start there read the release time, about 77 us, and not the
+  start-up. On the macro's flat extraction it stays under the band and cold_start reads 22.6 us
+  (doc/failures.rst). Both are inside the 100 us limit.
 - The driver draws 15.5 to 27.2 nA at ff_hot while the supply sits between 1.1 V and the
   threshold, against 13.3 to 14.7 nA once released (doc/iq_supply.rst, run of 2026-12-23). This
   is over the 10 nA planned for start-up and driver at that corner, though inside the total

@@ -164,7 +164,8 @@ Each record names the command and date of the run that wrote it.
 
 Sign-off needs the `signoff` command on the PATH, ngspice and the SKY130 kit under `$PDK_ROOT`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. An item that stands in
-`signoff/pending` turns the verdict into SIGNOFF OPEN. PENDING_TEXT
+`signoff/pending` turns the verdict into SIGNOFF OPEN. The list now holds only Sentil12, the 1.2 V version in
+SG13G2, which is not built yet.
 
 The planted faults are patches under tests/faults, each applied by signoff to a copy of the
 project:
