@@ -395,6 +395,25 @@ A second top level beside the flat macro
    benches now add the top level and the missing blocks' schematics only when the netlist lacks
    them.
 
+Divider tap run away in a threshold run
+   With all five blocks extracted, one sample of the trim bench at ss_cold and 70 C never released
+   on the climb after its falling threshold. A replay of that run showed vtap at −0.89 V from the
+   comparator's switching edge on: a res_xhigh_po body of the divider had landed in its
+   negative-resistance region and stayed there. The threshold runs now save vtap, and a run in
+   which it lies beyond a rail is made again with a fifth of the maximum step.
+
+Comparator block run away at 0 C
+   The model's slow comparator run of one ss_cold sample held VREF at 2.63 V from 4 ms on, with a
+   10 us maximum step. The same deck with a 2 us maximum step stays within 0.3186 to 0.3192 V, so
+   the slow runs now take 2 us.
+
+Spread check moved by the seeds' draw
+   Splitting the error amplifier's devices changed how the kit's mismatch draws fall on the core's
+   instances. The model's VREF spread at tt went from 10.88 to 11.44 mV over its 32 reference
+   samples and the 32-seed check run from 10.6 to 8.7 mV, a ratio of 1.314 against the 0.8 to 1.25
+   of model_spread. With 32 samples each such a ratio has a spread of about 18%, so the
+   reference's sources now take 128 samples and the check run 128 seeds.
+
 Per-device noise lost to a save list
    With a ``.save`` list in the noise deck, ngspice's ``.noise`` dropped the per-device vectors,
    and with some lists failed with "no data saved for Noise analysis". It also only writes them

@@ -14,7 +14,13 @@ WIRE_LOAD = ROOT / "netlist" / "sentil_wire_load.spice"
 BLOCKS = ("sentil_core", "sentil_refres", "sentil_divider", "sentil_comparator", "sentil_driver")
 
 SUPPLY_CORNERS = 24
-SIGNALS = ("v(vdd)", "v(rst_n)")
+SIGNALS = ("v(vdd)", "v(rst_n)", "v(xdut.vtap)")
+
+# A res_xhigh_po body can land in its negative-resistance region at a switching edge and stay
+# there, with the divider tap held beyond a rail. Such a run is made again with a fifth of the
+# step, which has not run away in any case met so far.
+RAIL_MARGIN = 0.05
+FINER = 5
 
 # Threshold runs
 TOP = 1.8
@@ -120,15 +126,20 @@ class Part:
         elif self.ripple:
             params.update(deck.ripple_params(0.0, 0.0, 1))
         self.session.alter(params)
-        self.session.run("reset")
-        self.session.transient(step, stop, temperature)
+        for max_step in (step, step / FINER):
+            self.session.run("reset")
+            self.session.transient(step, stop, temperature, max_step)
 
-        self.runs += 1
-        data_name = f"{self.name}_{self.runs:03d}_{label}.txt"
-        self.session.run(f"wrdata {data_name} " + " ".join(SIGNALS))
-        self.session.run("destroy all")
-        wave = read_wrdata(self.folder / data_name, SIGNALS, stop=stop)
-        return wave["time"], wave["v(vdd)"], wave["v(rst_n)"]
+            self.runs += 1
+            data_name = f"{self.name}_{self.runs:03d}_{label}.txt"
+            self.session.run(f"wrdata {data_name} " + " ".join(SIGNALS))
+            self.session.run("destroy all")
+            wave = read_wrdata(self.folder / data_name, SIGNALS, stop=stop)
+            if not ran_away(wave):
+                return wave["time"], wave["v(vdd)"], wave["v(rst_n)"]
+            print(f"{data_name}: vtap beyond the rails, running again with a maximum step of "
+                  f"{step / FINER:g} s", file=sys.stderr)
+        raise SimulationError(f"{label}: vtap beyond the rails even with a maximum step of {step / FINER:g} s")
 
     def close(self):
         self.session.close()
@@ -139,6 +150,12 @@ class Part:
     def __exit__(self, *exc):
         self.close()
         return False
+
+
+def ran_away(wave):
+    """The divider tap lies beyond ground or the supply: a resistor body ran away."""
+    tap, supply = wave["v(xdut.vtap)"], wave["v(vdd)"]
+    return bool(((tap < -RAIL_MARGIN) | (tap > supply + RAIL_MARGIN)).any())
 
 
 def power_up(top=TOP):

@@ -18,10 +18,11 @@ TEMPERATURES = (0, 27, 70)
 SEEDS = tuple(range(1, 9))
 
 # The comparator takes most of a sample's time, so the reference, whose sources set most of the
-# untrimmed spread, gets 24 more samples of its own. A check run of 32 more seeds gives the
-# transistors' VREF spread that the model's draws are compared with.
-REFERENCE_SEEDS = tuple(range(9, 33))
-CHECK_SEEDS = tuple(range(101, 133))
+# untrimmed spread, gets 120 more samples of its own. A check run of 128 more seeds gives the
+# transistors' VREF spread that the model's draws are compared with. With 32 of each, the ratio of
+# the two spreads moved by about 18% from one draw of the seeds to the next.
+REFERENCE_SEEDS = tuple(range(9, 129))
+CHECK_SEEDS = tuple(range(201, 329))
 CHECK_TEMPERATURE = 27
 SUPPLY = 1.62
 REFERENCE_SUPPLIES = (1.62, 1.70)
@@ -56,6 +57,8 @@ SETTLE = 20e-6
 DWELL = 100e-6
 FAST_STEP = 20e-6
 SLOW_STEP = 10e-6
+# A larger step let a resistor body of one ss_cold sample run away at 0 C, with VREF at 2.6 V
+SLOW_MAX_STEP = 2e-6
 INP_CORNERS = 8
 PASS_AGREEMENT = 1e-4
 WAVE_SIGNALS = ("v(inp)", "v(out)", "v(vref)")
@@ -370,16 +373,16 @@ def comparator_deck(includes, fine=None):
     for temperature in TEMPERATURES:
         corners = coarse_corners()
         name = f"comparator_fast_{temperature:g}"
-        step = FAST_STEP
+        step = max_step = FAST_STEP
         if fine is not None:
             corners = fine[temperature]
             name = f"comparator_{temperature:g}"
             steps += [f"alterparam {key}={value:.10g}" for key, value in inp_params(corners).items()]
             steps.append("reset")
-            step = SLOW_STEP
+            step, max_step = SLOW_STEP, SLOW_MAX_STEP
         stop = corners[-1][0]
         steps += [f"option temp={temperature:g}",
-                  f"tran {step:g} {stop:.10g} 0 {step:g}",
+                  f"tran {step:g} {stop:.10g} 0 {max_step:g}",
                   f"wrdata {name}.txt {' '.join(WAVE_SIGNALS)}"]
     title = "comparator, slow windows" if fine is not None else "comparator, fast pass"
     return deck_text(title, includes, body, steps)

@@ -131,7 +131,7 @@ def deck_text(includes, supply_corners, code=0, ripple=False):
               f"xload rst_n 0 0 supply_src supply_src load_out {BUFFER_CELL}",
               "cload load_out 0 2f",
               "",
-              ".save v(vdd) v(rst_n)",
+              ".save v(vdd) v(rst_n) v(xdut.vtap)",
               ".end",
               ""]
     return "\n".join(lines)

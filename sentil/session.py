@@ -148,14 +148,14 @@ class Session:
             text = f"{value:.12g}" if isinstance(value, float) else f"{value}"
             self.run(f"alterparam {name}={text}")
 
-    def transient(self, step, stop, temperature):
+    def transient(self, step, stop, temperature, max_step=None):
         """Cold transient from zero (uic) at a temperature that must take effect.
 
         ngspice's reset puts back the deck's .temp, so the temperature is set
         again right before every run.
         """
         self.run(f"option temp={temperature:g}")
-        lines = self.run(f"tran {step:.6g} {stop:.9g} 0 {step:.6g} uic")
+        lines = self.run(f"tran {step:.6g} {stop:.9g} 0 {max_step or step:.6g} uic")
         check_temperature(lines, temperature)
         return lines
 

@@ -23,3 +23,22 @@ def test_flat_macro_gets_nothing(tmp_path):
     # a second sentil would only be ignored by ngspice, with a warning that stops the session
     netlist = write(tmp_path, "cells.spice", ["sentil"])
     assert bench.schematics_missing(netlist) == []
+
+
+# Divider tap beyond the rails
+
+def wave(tap, supply=1.8):
+    import numpy as np
+    return {"v(xdut.vtap)": np.array(tap), "v(vdd)": np.full(len(tap), supply)}
+
+
+def test_tap_inside_the_rails_is_no_runaway():
+    assert not bench.ran_away(wave([0.0, 0.3, 0.33, 1.8]))
+
+
+def test_tap_below_ground_is_a_runaway():
+    assert bench.ran_away(wave([0.3, -0.887, 0.3]))
+
+
+def test_tap_above_the_supply_is_a_runaway():
+    assert bench.ran_away(wave([0.3, 1.9, 0.3]))
