@@ -36,7 +36,7 @@ WHOLE_MONITOR = f"extracted {listed(DRAWN)}" + (f", {listed(SCHEMATIC)} schemati
 SOURCES = {
     "model_agreement": f"model against the monitor with extracted {listed(DRAWN)}",
     "untrimmed_centre": "model, parameters from the same block runs",
-    "model_spread": "model against a 32-seed run of the core on transistors",
+    "model_spread": "model against a 128-seed run of the core on transistors",
     "threshold_noise": f".noise estimate, extracted {listed(DRAWN)}",
 }
 
@@ -137,7 +137,7 @@ FIGURES = (
     ("model", "vth_fall_mid_v", "untrimmed falling threshold at code 16, 27 C, V", "model", "{:.4f}"),
     ("model", "vref_residual_mv", "core VREF minus the ΔVth equation, largest of 0, 27, 70 C, mV", "model", "{:.3f}"),
     ("model", "vref_sigma_model_mv", "VREF spread at 27 C over the model's draws, mV", "model", "{:.2f}"),
-    ("model", "vref_sigma_transistor_mv", "VREF spread at 27 C over 32 seeds of the core, mV", "core on transistors",
+    ("model", "vref_sigma_transistor_mv", "VREF spread at 27 C over 128 seeds of the core, mV", "core on transistors",
      "{:.2f}"),
     ("model", "trim_unstartable", "draws of 2000 that cannot start at 1.98 V for the first measurement", "model",
      "{:.0f}"),
