@@ -198,8 +198,8 @@ Threshold model
 ``sentil/model.py`` computes the falling threshold from the design equations,
 VDD_fall = (VREF + Vos − Vh/2)·(R_top(code) + R_bot)/R_bot, with VREF from the ΔVth equation. Its
 parameters come from short runs of the blocks at each corner and at 0, 27 and 70 C, and its
-mismatch spreads from fixed-seed samples of the same runs: 32 for the reference's sources and
-eight for the comparator and the divider (doc/model.rst). A check run of 32 other seeds of the core
+mismatch spreads from fixed-seed samples of the same runs: 128 for the reference's sources and
+eight for the comparator and the divider (doc/model.rst). A check run of 128 other seeds of the core
 on transistors gives the VREF spread that the model's draws must match, within 0.8 to 1.25 at tt
 (model_spread). The model bench
 compares it with the whole monitor on transistors at the trim code and four codes either side;
@@ -399,8 +399,8 @@ What is not simulated or only estimated
 - The resistor TC is only in ``make silicon-tc``, on the schematic with nominal devices.
 - The noise is an estimate from ``.noise`` at one operating point, at code 16, with nominal
   devices, no 1/f noise in the poly resistors and no periodic or large-signal noise.
-- The trim yield and code distribution come from the model. Its reference sources rest on 32
-  samples per corner and agree with a 32-seed transistor run, but the comparator's offset and
+- The trim yield and code distribution come from the model. Its reference sources rest on 128
+  samples per corner and agree with a 128-seed transistor run, but the comparator's offset and
   hysteresis rest on eight.
 - The whole-monitor rows take the wiring between blocks as an estimated 20 fF on each net. Only the
   macro's rows, listed above, run on the real wiring.

@@ -78,12 +78,12 @@ Parameters
      - mid-point and difference of the falling and rising trips, inp minus inn
    * - mismatch spreads
      - the same runs with mismatch at seeds 1 to 8, and the pair, mirror and core runs alone at
-       seeds 9 to 32
+       seeds 9 to 128
      - each sample's deviation from nominal at each temperature; the reference's sources take
-       all 32 samples, the comparator and the divider the first eight
+       all 128 samples, the comparator and the divider the first eight
    * - spread check
-     - the core run alone at seeds 101 to 132, 27 C, 1.62 V
-     - VREF's standard deviation over the 32 seeds, against the model's draws (model_spread)
+     - the core run alone at seeds 201 to 328, 27 C, 1.62 V
+     - VREF's standard deviation over the 128 seeds, against the model's draws (model_spread)
 
 A draw of mismatch takes each source's deviations at 0, 27 and 70 C from a normal distribution
 with the samples' covariance, so a draw keeps the temperature behaviour that the samples showed.
@@ -104,11 +104,13 @@ the 8% of untrimmed_centre. The planted fault that leaves one double unit out of
 lower leg, in its schematic and its layout alike, lifts that figure to 1.756 to 1.852 V and fails
 the row at every corner.
 
-The reference's sources take 32 samples per corner and the comparator's and the divider's eight.
-The model's draws give a VREF spread at 27 C of 11.2 mV against 10.7 mV over the check run of 32
-other seeds of the core on transistors, a ratio of 1.05 at every corner (model_spread, held to 0.8
-to 1.25 at tt). With the 24 reference samples left out of the tt parameters of a model bench run
-(``signoff sim``, 2026-12-23), the draws gave 9.66 mV, a ratio of 0.87.
+The reference's sources take 128 samples per corner and the comparator's and the divider's eight.
+With 32 of each, as at first, the model's VREF spread at 27 C read 11.2 mV against 10.7 mV over the
+check run (sign-off run before the error amplifier was split), and 11.44 mV against 8.7 mV once the
+split had moved the kit's draws onto other instances, a ratio of 1.31 outside model_spread's 0.8 to
+1.25. A spread taken from 32 samples is itself uncertain by about 12%, so the ratio of two of them
+by about 18%, and both runs now take 128 (doc/failures.rst). doc/figures.rst gives both spreads
+of the sign-off run at every corner.
 
 
 Noise

@@ -131,7 +131,7 @@ starts the core from no current at all at a steady supply, and cold_start times 
 settling after a cold 10 us ramp on the part as placed, without the R1 ammeter of ref_startup. collapse_fall empties the core for 5 us from 10 us before the
 part's own crossing on the 1 V/ms fall, and collapse_report holds the time from that collapse to
 reset asserted to 10 us. ripple_lowest holds the lowest rst_n under ripple to 70% of VDD.
-model_spread compares the model's VREF spread with a 32-seed run of the core on transistors.
+model_spread compares the model's VREF spread with a 128-seed run of the core on transistors.
 
 The macro's configuration, signoff/sentil_macro.toml, runs the locked monitor_corners and six of
 those rows again on the flat extraction of the whole macro: ramp_10us_release, reset_delay,
