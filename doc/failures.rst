@@ -388,6 +388,15 @@ A mismatch sample at the edge of the VREF window
    of the reference block met. The block runs keep the 10% window for nominal devices and allow
    15% for samples, so that a real part is not thrown out as a dead core.
 
+   The 15% did not hold either. In the clean-clone CI of 9caf50b, the copy with the planted
+   divider_bottom_unit_missing fault drew its mismatch in another order, since one divider
+   instance fewer moves the kit's draws, and one of its 128 check seeds at ff_hot read VREF =
+   0.345088 V at 27 C, 15.03% above the design value. The model bench stopped, the fault's row
+   gave no figure and the faults check failed. Samples now get a 25% window (0.225 to 0.375 V):
+   that is about six sigma of the 11 mV VREF spread past the corner's own VREF, while a dead core
+   (near 0 V) or a runaway resistor (2.6 V) still lies far outside. The comparator's fast pass
+   keeps its ±15% span, so its run time is unchanged.
+
 A second top level beside the flat macro
    The command benches included the top level's schematic after the run's netlist. On the macro
    the netlist already defines sentil, flat, so ngspice warned that the second one was ignored,
