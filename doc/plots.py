@@ -24,9 +24,12 @@ def metadata(source):
 
 def monitor_plot():
     source = RUN / "monitor" / "tt" / "monitor_006_brown_outs.txt"
+    with open(source) as handle:
+        names = handle.readline().split()
     data = np.loadtxt(source, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
-        raise SystemExit(f"{source} does not hold time, v(vdd) and v(rst_n)")
+    if names[:3] != ["time", "v(vdd)", "v(rst_n)"] or data.ndim != 2 or data.shape[1] != len(names) \
+            or len(data) < 10:
+        raise SystemExit(f"{source} does not hold time, v(vdd) and v(rst_n) first")
     time, supply, reset = data[:, 0] * 1e3, data[:, 1], data[:, 2]
 
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
@@ -64,7 +67,7 @@ def threshold_plot():
     axis.axhline(1.62, color="gray", linewidth=0.8)
     axis.set_xticks(range(len(labels)), labels)
     axis.set_ylabel("falling threshold (V)")
-    axis.set_title("Trimmed falling threshold, 10 mismatch samples each, extracted core")
+    axis.set_title("Trimmed falling threshold, 10 samples each, five blocks extracted")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "threshold_trimmed.png", metadata=metadata(source))
