@@ -877,34 +877,13 @@ datasheet.
 Checks of the drawn blocks
 --------------------------
 
-From the clean-clone CI of 5a6978b (2026-12-24), each block's own configuration
-and the macro's. DRC is Magic's full rules and the kit's KLayout deck, LVS is
-netgen after parallel and series units are merged and shorted dummies dropped,
-and the extraction is capacitance only. Each block's row runs the whole monitor
-with that block extracted and the other blocks from their schematics, at tt,
-ss_cold and ff_hot, without mismatch; the macro's rows run on its one flat
-extraction. All six configurations ended SIGNOFF PASS.
+Each block's configuration runs the whole monitor with that block extracted and
+the other blocks from their schematics, at tt, ss_cold and ff_hot, without
+mismatch; the macro's rows run on its one flat extraction. DRC is Magic's full
+rules and the kit's KLayout deck, LVS is netgen after parallel and series units
+are merged and shorted dummies dropped, and the extraction is capacitance only.
 
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
-| Cell              | DRC              | LVS                          | Wiring (fF) | Row, worst at the three corners   |
-+===================+==================+==============================+=============+===================================+
-| sentil_core       | no violation     | 36 devices and 10 ports      | 404.4       | ref_startup 45.6 us (at most 100) |
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
-| sentil_refres     | no violation     | 40 devices and 4 ports       | 59.0        | vth_fall_trimmed 1.6230 to        |
-|                   |                  |                              |             | 1.6325 V (1.5795 to 1.6605)       |
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
-| sentil_divider    | no violation     | 88 devices and 10 ports      | 200.3       | vth_fall_trimmed 1.6232 to        |
-|                   |                  |                              |             | 1.6327 V (1.5795 to 1.6605)       |
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
-| sentil_comparator | no violation     | 28 devices and 7 ports       | 287.7       | hysteresis 52.05 to 53.26 mV      |
-|                   |                  |                              |             | (30 to 80)                        |
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
-| sentil_driver     | no violation     | 42 devices and 10 ports      | 185.5       | ramp_release 136.7 us             |
-|                   |                  |                              |             | (at most 200)                     |
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
-| sentil (macro)    | no violation     | 234 devices and 8 ports      | 1411        | monitor_corners 0 checks, and six |
-|                   |                  |                              |             | project rows (datasheet)          |
-+-------------------+------------------+------------------------------+-------------+-----------------------------------+
+.. include:: layout_checks.rst
 
 sentil_core's configuration also carries the planted layout fault, a via left out
 between xcu's bottom plate and absent, which LVS catches. The divider's two
