@@ -1,9 +1,21 @@
-PYTHON ?= python3
+# Python packages
+# They go into a virtual environment under build/, made from the python3 on the PATH, because a
+# system python3 refuses pip installs. Its bin comes first on every recipe's PATH, so the command
+# benches that signoff starts as "python3 ..." run it too.
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: deps test signoff tables plots results clean layout views crossings silicon-tc iq-supply trim-yield
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	test -n "$(BASE_PYTHON)" || { echo "no python3 on the PATH" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -31,7 +43,7 @@ plots: deps
 	$(PYTHON) doc/plots.py
 
 # results tables of the README and the datasheet, from the last sign-off run
-results:
+results: deps
 	$(PYTHON) doc/results.py --run "$(RUN)"
 
 # drawn blocks, written to build/gds
