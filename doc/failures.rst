@@ -441,3 +441,16 @@ VREF spread from eight samples
    sources now take 32 samples, and the draws give 11.23 mV. The comparator's offset and
    hysteresis still come from eight samples, because the comparator takes most of a sample's run
    time.
+
+A comparator drawn differently on another Python
+   The first clean-clone run with the system's python3 (3.13) first on the PATH failed
+   vth_fall_trimmed and monitor_corners: ff_hot mismatch sample 4 stopped with "Timestep too
+   small" on a body node of the comparator's x21 at 1.108 ms, in the trim bench's first run. The
+   comparator's GDS differed from the one signed off on Python 3.11: Python 3.12 made sum() of
+   floats compensated, so the row widths of layout/sentil_comparator.py changed in their last
+   bits and a few straps that free_x placed at exactly their clearance moved by one 5 nm grid
+   step, with about 0.05 fF more or less on some nets. The scripts now add lengths left to right
+   (primitives.total), and every block and the macro draw the same polygons on 3.11 and 3.13 as
+   the drawing signed off before. The sample's convergence trouble on the other drawing was not
+   looked into further; it shows that the trim bench has no retry for a run that stops on the
+   time step.

@@ -51,6 +51,19 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def total(values):
+    """Sum of lengths added left to right.
+
+    Python 3.12 made sum() of floats compensated, which moved a few straps of the comparator by
+    a grid step against the drawing signed off on Python 3.11, so we add in plain order and draw
+    the same cell on every Python.
+    """
+    result = 0
+    for value in values:
+        result = result + value
+    return result
+
+
 def cut_positions(start, stop, size=CUT, pitch=CUT_PITCH, most=None):
     """Centres of as many cuts as fit between start and stop, centred."""
     count = int((stop - start - size) / pitch + 1e-9) + 1

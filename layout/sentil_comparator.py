@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from primitives import (HEAD_GAP, MET1, MET2, NSDM, NWELL, PSDM, SOURCE_DRAIN, STRAP, TRACK, TRACK_PITCH,
-                        UNIT_GAP, Channel, Drawing, free_x)
+                        UNIT_GAP, Channel, Drawing, free_x, total)
 
 # devices: model, w, l, drain, gate, source (um)
 DEVICES = {
@@ -98,7 +98,7 @@ class Routes:
 
 
 def row_width(names):
-    return sum(2 * SOURCE_DRAIN + DEVICES[name][2] for name in names) + UNIT_GAP * (len(names) - 1)
+    return total(2 * SOURCE_DRAIN + DEVICES[name][2] for name in names) + UNIT_GAP * (len(names) - 1)
 
 
 def place(drawing, names, x, y, head_up, rail_y, channel):

@@ -6,7 +6,7 @@ from pathlib import Path
 from statistics import median
 
 from primitives import (HEAD_GAP, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, SOURCE_DRAIN, STRAP, TRACK,
-                        TRACK_PITCH, UNIT_GAP, VIA, VIA1, VIA2, VIA3, VIA_UPPER, Channel, Drawing, free_x)
+                        TRACK_PITCH, UNIT_GAP, VIA, VIA1, VIA2, VIA3, VIA_UPPER, Channel, Drawing, free_x, total)
 
 # devices: model, w, l, drain, gate, source (um)
 # Source and drain are swapped against the schematic where that puts a series node next to its
@@ -216,7 +216,7 @@ def build(path):
     # nfet row right of the chain, its output end under the output pfets
     routes_n = Routes([channel_n], {net: n_y + 0.21 for net in JOINED_N})
     n_row = place(drawing, N_ROW, chain[0][2] + UNIT_GAP, n_y, True, vss_y, routes_n)
-    output_x = rows_right - sum(device_width(name) + UNIT_GAP for name in N_ROW_OUTPUT) + UNIT_GAP
+    output_x = rows_right - total(device_width(name) + UNIT_GAP for name in N_ROW_OUTPUT) + UNIT_GAP
     gap = n_row[-1][2], output_x
     n_row += place(drawing, N_ROW_OUTPUT, output_x, n_y, True, vss_y, routes_n)
     n_extent = drawing.implants(n_row, NSDM)
