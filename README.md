@@ -187,8 +187,12 @@ A clean-clone `.ci/run` of 5a6978b, with an empty HOME and the machine's PATH (i
 first), ended green in 65 minutes, over the specification's 30. The whole monitor's rows took 49
 minutes on six cores, most of it in the trim search, and the rerun of the model bench for the two
 planted faults another 16; the six drawn configurations took 30 minutes on the other two cores
-beside them. With the system's python3 3.13 first on the PATH, `make deps` stops on pip's
-externally-managed refusal.
+beside them. With a PATH of the system's directories only, where python3 is the system's 3.13,
+`make deps` makes build/venv from it. A clean-clone run of 45581cb that way went through every
+configuration and failed one mismatch sample on a comparator drawn differently on that Python
+(doc/failures.rst). The run of 5474e0f, which mends that, had passed its tests and its six drawn
+configurations, with the sample that had failed now met, when this was written; its whole-monitor
+verdict was not yet in.
 
 The planted faults are patches under tests/faults, each applied by signoff to a copy of the
 project:
