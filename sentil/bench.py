@@ -116,7 +116,7 @@ class Part:
         self.session = Session(self.folder / f"{name}.log", cwd=str(self.folder))
         self.session.run(f"source {deck_path.name}")
 
-    def simulate(self, code, corners, stop, temperature, step, ripple=None, label="run"):
+    def simulate(self, code, corners, stop, temperature, step, ripple=None, label="run", rail_margin=RAIL_MARGIN):
         params = deck.code_params(code)
         params.update(deck.supply_params(corners, SUPPLY_CORNERS))
         if ripple is not None:
@@ -135,7 +135,7 @@ class Part:
             self.session.run(f"wrdata {data_name} " + " ".join(SIGNALS))
             self.session.run("destroy all")
             wave = read_wrdata(self.folder / data_name, SIGNALS, stop=stop)
-            if not ran_away(wave):
+            if not ran_away(wave, rail_margin):
                 return wave["time"], wave["v(vdd)"], wave["v(rst_n)"]
             print(f"{data_name}: vtap beyond the rails, running again with a maximum step of "
                   f"{step / FINER:g} s", file=sys.stderr)
@@ -152,10 +152,10 @@ class Part:
         return False
 
 
-def ran_away(wave):
-    """The divider tap lies beyond ground or the supply: a resistor body ran away."""
+def ran_away(wave, margin=RAIL_MARGIN):
+    """The divider tap lies beyond ground or the supply by more than margin: a resistor body ran away."""
     tap, supply = wave["v(xdut.vtap)"], wave["v(vdd)"]
-    return bool(((tap < -RAIL_MARGIN) | (tap > supply + RAIL_MARGIN)).any())
+    return bool(((tap < -margin) | (tap > supply + margin)).any())
 
 
 def power_up(top=TOP):

@@ -42,3 +42,10 @@ def test_tap_below_ground_is_a_runaway():
 
 def test_tap_above_the_supply_is_a_runaway():
     assert bench.ran_away(wave([0.3, 1.9, 0.3]))
+
+
+def test_wider_margin_takes_a_tap_carried_below_ground_by_a_fast_supply_edge():
+    tap = wave([0.3, -0.13, 0.0])
+    assert bench.ran_away(tap)
+    assert not bench.ran_away(tap, margin=0.3)
+    assert bench.ran_away(wave([0.3, -0.887, 0.3]), margin=0.3)

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sentil import bench, power_return  # noqa: E402
+from sentil.session import SimulationError  # noqa: E402
+
+# The return ramp crosses the window from 0.7 V to the rising threshold in about 5 us, so the
+# step is kept well under that.
+STEP = 1e-6
+
+# A supply removed in a microsecond carries the divider tap down with it, to about 0.13 V below
+# ground at tt, so the runaway check allows more than a threshold runs' 50 mV. The runaway bodies
+# met so far left the tap near -0.9 V.
+RAIL_MARGIN = 0.3
+
+
+def run(environment):
+    returns = []
+    with bench.Part(environment, "power_return") as part:
+        result = bench.trim_search(part)
+        fall, rising = bench.thresholds_at(part, result.code, environment.temperature, result.threshold)
+        if rising <= fall:
+            raise SimulationError(f"rising threshold {rising:.4f} V is not above the falling one {fall:.4f} V")
+
+        for run_plan in power_return.loss_runs():
+            label = f"fall_{run_plan.losses[0].fall * 1e6:g}us"
+            time, supply, reset = part.simulate(result.code, run_plan.corners, run_plan.stop,
+                                                environment.temperature, STEP, label=label,
+                                                rail_margin=RAIL_MARGIN)
+            bench.check_released(time, supply, reset, power_return.RELEASED_BY)
+            for loss in run_plan.losses:
+                judged = power_return.judge_return(time, supply, reset, loss, rising)
+                release = "none" if judged.release_us is None else f"{judged.release_us:.1f} us"
+                print(f"fall {loss.fall * 1e6:g} us, off {loss.off * 1e6:g} us: held {judged.held_pct:.2f}%, "
+                      f"release {release} {judged.problem}".rstrip(), file=sys.stderr)
+                returns.append(judged)
+
+    overall = power_return.worst(returns)
+    bench.report("vth_rise_v", rising)
+    bench.report("held_pct", overall.held_pct, 4)
+    if overall.release_us is None:
+        print(f"power_return: {overall.problem}, no release figure", file=sys.stderr)
+    else:
+        bench.report("release_us", overall.release_us, 4)
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(run))
