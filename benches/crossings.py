@@ -39,6 +39,7 @@ class Bench:
     sweep: dict = field(default_factory=dict)
     per_run: int = 1
     supplies: tuple = SUPPLIES
+    samples: int | None = None
 
 
 BENCHES = (
@@ -52,6 +53,9 @@ BENCHES = (
     Bench("loop", "benches/loop.sp"),
     Bench("ramp", "benches/ramp.sp", {"tramp": [1e-5, 1e-1]}),
     Bench("collapse", "benches/collapse.sp"),
+    # The bench holds its own supply waveform at 1.8 V, so one supply does. Its rows have samples,
+    # so it takes one fixed-seed draw at each crossing.
+    Bench("power_return", "benches/power_return.py", supplies=(1.98,), samples=1),
 )
 
 
@@ -224,6 +228,8 @@ def run_job(job, config_path, work):
                "-j", "1", "--out", str(out.relative_to(ROOT))]
     for key, value in job.at.items():
         command += ["--at", f"{key}={value:g}"]
+    if job.bench.samples is not None:
+        command += ["--samples", str(job.bench.samples)]
 
     started = time.monotonic()
     with open(log, "w") as handle:
@@ -273,11 +279,13 @@ def write_table(path, lines, crossing_list, started, minutes, missing, workers, 
             "allow: the five process corners at 0 and 70 C and at 1.55 and 1.98 V. Resistors and "
             "capacitors are nominal at tt, sf and fs, high at ff and low at ss. Every run simulates "
             f"{drawn_text(list(drawn))}, with nominal "
-            "devices, through ``signoff sim`` with each crossing as a corner of a generated "
+            "devices but for power_return, through ``signoff sim`` with each crossing as a corner of a generated "
             "configuration, and each figure is judged against the limit of its row in the "
             "specification. A run that gives no figure fails. iq runs at 1.98 V only, because 1.55 V "
             "lies below the rising threshold, where rst_n is held and the bench gives no figure by "
-            "design. The ramp bench also runs 100 ms ramps, held to the limits of the 10 ms ramp rows.", "",
+            "design. The ramp bench also runs 100 ms ramps, held to the limits of the 10 ms ramp rows. "
+            "power_return sets its own supply, so it runs at 1.98 V only, and its rows have "
+            "mismatch samples, so it takes one fixed-seed draw at each crossing.", "",
             f"Run by ``{command}`` on {started}, {minutes:.0f} min with {workers} workers: "
             f"{len(figures)} figures, {len(met)} of them met, and {len(failed)} failing lines.", ""]
     if missing:

@@ -80,13 +80,24 @@ supply that stops inside the hysteresis band after power-up keeps reset asserted
 
 On a falling supply, the comparator asserts rst_n soon after the supply crosses the falling
 threshold (reset_delay). A starved inverter of 2 to 5 us on the comparator path filters short
-kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). A brown-out below
-the supply-low trip empties the delay capacitor, and the next recovery runs the full start-up
-delay again. A core that loses its current while the supply stays up raises absent, which asserts
-rst_n and kicks the core back (collapse_fall).
+kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). A core that loses
+its current while the supply stays up raises absent, which asserts rst_n and kicks the core back
+(collapse_fall).
 
-rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps at every
-corner. Below 0.7 V it is not judged.
+The start-up delay runs again only after its capacitor has been emptied. Two things empty it. A
+brown-out that keeps the supply below the supply-low trip until halt rises empties it through the
+clear transistor, as does a core that loses its current. A supply removed faster than that, down to
+0 V, empties it through the delay's own charging transistor. The compensation capacitor carries
+pbias below ground with the falling supply, and the charging transistor returns the capacitor's
+charge into it. A pfet gated by pbias does the same for the charge left on rst_n. The return then
+runs like a cold power-up, with reset held up to the rising threshold and released once the delay
+has run out again (power_return_held, power_return_release). A shorter dip that neither trips the
+supply-low sense nor removes the supply can leave the capacitor charged, so the recovery after it
+releases reset on the comparator alone.
+
+rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps and the
+power-return rows on a supply brought back after a loss, at every corner. Below 0.7 V it is not
+judged.
 
 .. figure:: monitor_tt.png
 

@@ -438,3 +438,8 @@ review.
    * - The drawn blocks' schematics carry no estimated wire loads
      - Their extractions carry the wiring, and the whole monitor simulates them in every row.
      - LVS of each drawn block
+   * - Delay capacitor charged straight from its pbias unit; detector pair w = 1, l = 1;
+       pbias-gated pfet from vdd to rst_n
+     - A supply removed in 1 to 10 us left 0.48 V on the capacitor, and rst_n followed VDD back
+       from 0.7 V.
+     - power_return_held, power_return_release

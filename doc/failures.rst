@@ -156,6 +156,35 @@ Dead core reported in 13 us at ss_cold
    report a dead core in 2.2 to 5.9 us, and the first stage is a starved inverter that draws
    nothing while the core runs.
 
+Reset released on the return from a fast power loss
+   From the released state, a supply removed in 1 or 10 us and brought back in 10 us within about
+   100 us let rst_n follow VDD from 0.7 V to about 1.1 V on the way back, 99.90 to 99.92% of VDD
+   at tt over five samples (power_return bench, ``signoff sim`` at tt). The delay capacitor kept
+   about 0.48 V through the loss. xmn_clear empties it only once halt rises, which a supply gone
+   in a microsecond never allows, and the one path left was the n-well junction of xmp_gate, the
+   switch between the charging unit and the capacitor. On the return the detector read that
+   charge as a delay that had run out, the senses came back in the states they had held released,
+   and the deglitch filter sat below ground, so all three pull-ups of rst_n conducted. No bench had
+   removed the supply fast before: every ramp starts from empty nodes, and the brown-outs fall at
+   1 V/ms, where halt always rises first.
+
+   A capacitor from vdd onto supply_low, to lift the supply-low sense with the returning supply,
+   did not hold after 1 us off, because vlow keeps 0.7 V for microseconds and turns the sense on.
+   A pbias-gated pfet from the capacitor to ground emptied it only to 0.36 V in time at ss_cold
+   and would draw its current in the released state. We took out xmp_gate instead, so the unit
+   drives the capacitor directly and xmn_clear holds it empty against the unit: the compensation
+   capacitor carries pbias 0.2 to 0.46 V below ground with the falling supply, and the unit returns
+   the capacitor's charge into it, leaving at most 0.15 V at the return (dev decks on the
+   schematic). At ss_cold rst_n still sat at its own stored 0.4 V at 0.7 V on the way back, 57% of
+   VDD, because the detector's w = 0.42, l = 4 pull-up lifted waiting too slowly. A w = 1, l = 1
+   pull-up alone took ss_cold to 17 to 54% over the five samples on the extracted blocks
+   (``signoff sim`` at ss_cold), and it raised the detector's trip, so the delay grew by about
+   20 us. The detector pair is now w = 1, l = 1 on both sides, which keeps the trip, and a
+   pbias-gated pfet from vdd to rst_n, xmp_keep, returns rst_n's charge into the falling supply
+   the way xmp_charge does for the capacitor. Rerun with both changes written into the worst
+   sample's extracted netlist, a dev deck of its 1 us loss reads 2.4%, against 34% with the
+   pull-up change alone.
+
 Layout
 ------
 

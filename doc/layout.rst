@@ -571,7 +571,8 @@ take 105 um as a row, so we stack it in five rows at the left end of the nfet
 row, 20.6 um wide and 8.7 um high, with the nfet channel's lower tracks passing
 over it. The delay capacitor stands right of the rows and the filter capacitor
 sits in a gap of the nfet row under xmp_filter_source. The pfet row sets the
-width.
+width: its output group, xmp_keep to xmp_out_c, starts far enough right that
+the nfet row keeps that gap below it.
 
 Rows
 ~~~~
@@ -593,9 +594,9 @@ schematic's, about 0.1 fF more on each of those nodes in the extraction.
 +-----------+--------------------------------------------------------------------------------+
 | Row       | Left to right                                                                  |
 +===========+================================================================================+
-| pfet row  | xmp_low, xmp_charge, xmp_gate, xmp_bias, xmp_bias_present, xmp_bias_absent,    |
-|           | xmp_bias_ok, xmp_supply_ok, xmp_halt_b, xmp_halt_a, xmp_waiting, xmp_hold_n,   |
-|           | xmp_hold, xmp_filter_source, xmp_filter, xmp_out_a, xmp_out_b, xmp_out_c       |
+| pfet row  | xmp_low, xmp_charge, xmp_bias, xmp_bias_present, xmp_bias_absent, xmp_bias_ok, |
+|           | xmp_supply_ok, xmp_halt_b, xmp_halt_a, xmp_waiting, xmp_hold_n, xmp_hold,      |
+|           | xmp_keep, xmp_filter_source, xmp_filter, xmp_out_a, xmp_out_b, xmp_out_c       |
 +-----------+--------------------------------------------------------------------------------+
 | nfet row  | the chain xmn_low_1 to xmn_low_5, xmn_bias_a, xmn_bias_b, xmn_bias_present,    |
 |           | xmn_bias_absent, xmn_bias_ok, xmn_supply_ok, xmn_halt_b, xmn_halt_a,           |
@@ -614,8 +615,8 @@ node between two rows is one met1 strap, alternately at the right and left
 ends, and the five gate contacts lie on one met1 spine up the middle, which
 meets vlow's track. The script names source and drain of some chain units the
 other way round from the schematic, which LVS permits. The series nodes of the
-rows, charge, filter_up, out_1, out_2, halt_m and filter_down, are each one met1
-bar from a drain to the next source.
+rows, filter_up, out_1, out_2, halt_m and filter_down, are each one met1 bar
+from a drain to the next source.
 
 Routing
 ~~~~~~~
@@ -636,19 +637,20 @@ tracks.
 |             | r1n, supply_low, halt; bias_sense, supply_ok, waiting;               |
 |             | bias_absent, hold_n, cmp_slow                                        |
 +-------------+----------------------------------------------------------------------+
-| pfet row    | pbias, cmp; startbias, vdd shield; supply_low, waiting; halt, rst_n; |
-|             | delay; bias_sense, bias_present, bias_ok, hold_n, cmp_slow;          |
-|             | bias_absent, supply_ok, hold                                         |
+| pfet row    | pbias, cmp; startbias, vdd shield; supply_low, waiting; halt; delay; |
+|             | bias_sense, bias_present, bias_ok, hold_n, cmp_slow;                 |
+|             | bias_absent, supply_ok, hold, rst_n                                  |
 +-------------+----------------------------------------------------------------------+
 
 pbias sets the core's currents, and the comparator's section shows how little
 coupling from a switching net it takes to kick VREF through it. So pbias runs
 next to the pfet gates, with startbias and then a vdd shield beside it, the
-shield tied to xmp_filter_source's source. The extraction puts 0.23 fF from
-halt, 0.20 fF from waiting, 0.15 fF from hold_n and 0.06 fF from hold on pbias,
-from the straps that cross its track and the devices beside xmp_charge and
-xmp_filter_source. waiting and hold fall and hold_n rises at release, so their
-kicks partly cancel.
+shield tied to xmp_filter_source's source. The extraction puts 0.13 fF from
+halt, 0.19 fF from waiting, 0.15 fF from hold_n, 0.10 fF from hold and 0.18 fF
+from rst_n on pbias, from the straps that cross its track and the devices beside
+xmp_charge, xmp_keep and xmp_filter_source. waiting and hold fall and hold_n and
+rst_n rise at release, so their kicks partly cancel. delay adds 0.54 fF through
+xmp_charge, whose drain it is, but it moves by about 11 mV/us.
 
 bias_present is the slowest node in the release. When the core starts,
 xmp_bias_present pulls it up with a fraction of a nanoampere, and a few

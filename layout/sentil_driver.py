@@ -39,11 +39,10 @@ DEVICES = {
     "n_halt_b": ("nfet_01v8", 0.42, 1.0, "halt_m", "bias_ok", "vss"),
 
     # start-up delay and its detector
-    "p_charge": ("pfet_01v8_lvt", 4.0, 10.0, "charge", "pbias", "vdd"),
-    "p_gate": ("pfet_01v8", 0.42, 1.0, "delay", "halt", "charge"),
+    "p_charge": ("pfet_01v8_lvt", 4.0, 10.0, "delay", "pbias", "vdd"),
     "n_clear": ("nfet_01v8", 0.42, 1.0, "delay", "halt", "vss"),
-    "p_waiting": ("pfet_01v8_lvt", 0.42, 4.0, "waiting", "delay", "vdd"),
-    "n_waiting": ("nfet_01v8", 0.42, 4.0, "waiting", "delay", "vss"),
+    "p_waiting": ("pfet_01v8_lvt", 1.0, 1.0, "waiting", "delay", "vdd"),
+    "n_waiting": ("nfet_01v8", 1.0, 1.0, "waiting", "delay", "vss"),
 
     # comparator hold
     "p_hold_n": ("pfet_01v8_lvt", 0.42, 1.0, "hold_n", "waiting", "vdd"),
@@ -64,6 +63,7 @@ DEVICES = {
     "n_out_a": ("nfet_01v8_lvt", 0.42, 0.15, "rst_n", "halt", "vss"),
     "n_out_b": ("nfet_01v8_lvt", 0.42, 0.15, "rst_n", "waiting", "vss"),
     "n_out_c": ("nfet_01v8_lvt", 0.42, 0.15, "rst_n", "cmp_slow", "vss"),
+    "p_keep": ("pfet_01v8_lvt", 1.0, 4.0, "rst_n", "pbias", "vdd"),
 }
 
 # MIM capacitors: w, l (um); top plate delay and cmp_slow, bottom plate vss
@@ -75,19 +75,22 @@ CAPACITORS = {
 # rows, left to right
 # The bias-present sense stands as one column, its pfets over its nfets, which keeps bias_present
 # short: it rises on a fraction of a nanoampere when the core starts.
-P_ROW = ["p_low", "p_charge", "p_gate", "p_bias", "p_bias_present", "p_bias_absent", "p_bias_ok", "p_supply_ok",
-         "p_halt_b", "p_halt_a", "p_waiting", "p_hold_n", "p_hold", "p_filter_source", "p_filter", "p_out_a",
-         "p_out_b", "p_out_c"]
+P_ROW = ["p_low", "p_charge", "p_bias", "p_bias_present", "p_bias_absent", "p_bias_ok", "p_supply_ok",
+         "p_halt_b", "p_halt_a", "p_waiting", "p_hold_n", "p_hold"]
+P_ROW_OUTPUT = ["p_keep", "p_filter_source", "p_filter", "p_out_a", "p_out_b", "p_out_c"]
 N_ROW = ["n_bias", "n_bias", "n_bias_present", "n_bias_absent", "n_bias_ok", "n_supply_ok", "n_halt_b",
          "n_halt_a", "n_clear", "n_waiting", "n_hold_n", "n_hold"]
 N_ROW_OUTPUT = ["n_filter_sink", "n_filter", "n_out_a", "n_out_b", "n_out_c"]
+
+# room for the filter capacitor between the two groups of the nfet row
+FILTER_GAP = 4.84
 
 # supply-low chain, bottom row first, stacked at the left end of the nfet row
 CHAIN = ["low_5", "low_4", "low_3", "low_2", "low_1"]
 CHAIN_PITCH = 1.6
 
 # series nodes joined by a met1 bar inside their row
-JOINED_P = ["out_1", "out_2", "filter_up", "charge"]
+JOINED_P = ["out_1", "out_2", "filter_up"]
 JOINED_N = ["filter_down", "halt_m"]
 
 # routing tracks, from the row outwards; nets on one track lie side by side, left to right
@@ -95,8 +98,8 @@ JOINED_N = ["filter_down", "halt_m"]
 # switching net runs along it.
 CHANNEL_N = ["vlow bias_present bias_ok delay hold nbias cmp rst_n", "r1n supply_low halt",
              "bias_sense supply_ok waiting", "bias_absent hold_n cmp_slow"]
-CHANNEL_P = ["pbias cmp", "startbias vdd", "supply_low waiting", "halt rst_n", "delay",
-             "bias_sense bias_present bias_ok hold_n cmp_slow", "bias_absent supply_ok hold"]
+CHANNEL_P = ["pbias cmp", "startbias vdd", "supply_low waiting", "halt", "delay",
+             "bias_sense bias_present bias_ok hold_n cmp_slow", "bias_absent supply_ok hold rst_n"]
 
 # ports inside the block, on the named channel's track
 INNER_PORTS = [("hold", "p"), ("nbias", "n"), ("cmp", "n"), ("rst_n", "n")]
@@ -190,11 +193,19 @@ def build(path):
     # pfet row under the vdd rail
     routes_p = Routes([channel_p], {net: p_y + (0.5 if net.startswith("out") else 0.21) for net in JOINED_P})
     p_row = place(drawing, P_ROW, 0.0, p_y, False, vdd_y, routes_p)
+
+    # The output group sets the right end of both rows, so it starts far enough right that the
+    # nfet row keeps the filter capacitor's gap below it.
+    n_end = device_width(CHAIN[0]) + total(UNIT_GAP + device_width(name) for name in N_ROW)
+    n_output = total(UNIT_GAP + device_width(name) for name in N_ROW_OUTPUT)
+    p_output = total(UNIT_GAP + device_width(name) for name in P_ROW_OUTPUT)
+    output_start = max(p_row[-1][2] + UNIT_GAP, n_end + FILTER_GAP + n_output - p_output)
+    p_row += place(drawing, P_ROW_OUTPUT, output_start, p_y, False, vdd_y, routes_p)
     p_extent = drawing.implants(p_row, PSDM)
     rows_right = p_extent[2]
 
     # vdd shield beside pbias, tied to p_filter_source's source
-    tie_x = p_row[P_ROW.index("p_filter_source")][0] + 0.06 + 0.085
+    tie_x = p_row[(P_ROW + P_ROW_OUTPUT).index("p_filter_source")][0] + 0.06 + 0.085
     channel_p.connect("vdd", tie_x)
     channel_p.reach("vdd", channel_p.span["startbias"][1] + 1.0)
     channel_p.reach("vdd", channel_p.span["pbias"][1])

@@ -47,16 +47,23 @@ xmp_halt_b halt bias_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 a
 xmn_halt_a halt supply_ok halt_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_halt_b halt_m bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* start-up delay, one pbias unit into the delay capacitor
-* The capacitor is emptied at once by xmn_clear whenever halt rises, so no charge survives a brown-out.
-xmp_charge charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_gate delay halt charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start-up delay, one pbias unit straight into the delay capacitor
+* xmn_clear empties the capacitor whenever halt rises and holds it empty against the unit. With no
+* switch between them, the unit also empties it when the supply is removed too fast for halt to
+* rise. The compensation capacitor carries pbias below ground with the falling supply, and the unit
+* returns the capacitor's charge into it. A short dip that neither trips the supply-low sense nor
+* removes the supply leaves the capacitor charged, and the recovery then releases reset on the
+* comparator alone.
+xmp_charge delay pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_clear delay halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
-* delay detector, long devices to limit the crowbar current while delay ramps
-xmp_waiting waiting delay vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn_waiting waiting delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* delay detector
+* The pfet is short and wide so that waiting follows a returning supply from about 0.6 V at ss_cold,
+* ahead of the output pfets. The nfet keeps the ratio of the earlier l = 4 pair, and with it the
+* trip and the delay, at the cost of a few microamperes of crowbar current while delay ramps.
+xmp_waiting waiting delay vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_waiting waiting delay vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator hold, a buffered copy of waiting
 xmp_hold_n hold_n waiting vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -79,5 +86,12 @@ xmp_out_c rst_n cmp_slow out_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xmn_out_a rst_n halt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_out_b rst_n waiting vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_out_c rst_n cmp_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* rst_n return to the supply
+* A power loss leaves 0.4 to 0.5 V on rst_n, which at ss_cold is over 30% of VDD when the supply
+* comes back to 0.7 V. This pbias-gated pfet returns that charge into the falling supply, as
+* xmp_charge does for the delay capacitor. It carries no current while rst_n is released, and a
+* few nanoamperes into the pull-downs while it is asserted with the core running.
+xmp_keep rst_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sentil_driver

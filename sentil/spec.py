@@ -106,13 +106,20 @@ def limit_text(row):
 
 
 def parse_where(text):
-    """Corner and parameters of a values.csv 'where': 'tt temp=70.0 tramp=1e-05'."""
+    """Corner and parameters of a values.csv 'where': 'tt temp=70.0 tramp=1e-05', 'tt sample 3'.
+
+    A mismatch sample comes back as the parameter sample.
+    """
     words = text.split()
     if not words or "=" in words[0]:
         raise SpecError(f"where {text!r} names no corner")
     params = {}
-    for word in words[1:]:
-        key, _, value = word.partition("=")
+    rest = iter(words[1:])
+    for word in rest:
+        if word == "sample":
+            key, value = word, next(rest, "")
+        else:
+            key, _, value = word.partition("=")
         try:
             params[key] = float(value)
         except ValueError as error:

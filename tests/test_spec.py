@@ -82,6 +82,14 @@ def test_bad_values_csv_fails(name, message):
 
 def test_where_parsed():
     assert spec.parse_where("tt temp=70.0 tramp=1e-05") == ("tt", {"temp": 70.0, "tramp": 1e-5})
+
+
+def test_where_with_a_sample_parsed():
+    assert spec.parse_where("ss_cold temp=70 sample 7") == ("ss_cold", {"temp": 70.0, "sample": 7.0})
+    assert spec.parse_where("sf_0c_1v98 sample 1") == ("sf_0c_1v98", {"sample": 1.0})
+    for garbled in ("tt sample", "tt sample one"):
+        with pytest.raises(spec.SpecError):
+            spec.parse_where(garbled)
     with pytest.raises(spec.SpecError):
         spec.parse_where("tramp=1e-05")
     with pytest.raises(spec.SpecError):
