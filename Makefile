@@ -20,15 +20,16 @@ $(VENV)/installed: requirements.txt
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The whole monitor runs on six cores while the drawn blocks' own configurations and the macro's
-# run one after another on two. Every configuration runs even when another fails, and the whole
-# monitor's report is printed once it ends.
+# The whole monitor runs seven benches at a time while the drawn blocks' own configurations and the
+# macro's run one after another, two at a time. That asks for one core more than the machine's
+# eight, so that none stands idle once the drawn configurations end first. Every configuration
+# runs even when another fails, and the whole monitor's report is printed once it ends.
 DRAWN_CONFIGS = sentil_core sentil_refres sentil_divider sentil_comparator sentil_driver sentil_macro
 
 signoff: deps layout views
 	mkdir -p build
 	status=0; \
-	signoff run -j 6 signoff/sentil.toml > build/signoff_sentil.log 2>&1 & whole=$$!; \
+	signoff run -j 7 signoff/sentil.toml > build/signoff_sentil.log 2>&1 & whole=$$!; \
 	for config in $(DRAWN_CONFIGS); do signoff run -j 2 signoff/$$config.toml || status=1; done; \
 	wait $$whole || status=1; \
 	cat build/signoff_sentil.log; \
@@ -69,10 +70,22 @@ silicon-tc: deps
 iq-supply: deps layout
 	$(PYTHON) benches/iq_supply.py
 
-# trim yield and trim codes over 10,000 draws through the model, from the last sign-off run's
-# model parameters, run outside CI
-trim-yield: deps
-	$(PYTHON) benches/trim_yield.py
+# trim yield and trim codes over 10,000 draws through the model, run outside CI
+# Sign-off takes the model's mismatch samples at tt only, so the other two corners are simulated
+# here, one after the other, since each signoff sim of a bench empties that bench's folder.
+TRIM_YIELD = build/trim_yield
+SAMPLES_SIM = build/signoff/sentil.sim.model_samples/spec/model_samples
+
+trim-yield: deps layout
+	test -f build/signoff/sentil/spec/model_samples/tt/parameters.json || { echo "run make signoff first" >&2; exit 1; }
+	mkdir -p $(TRIM_YIELD)/tt
+	cp build/signoff/sentil/spec/model_samples/tt/parameters.json $(TRIM_YIELD)/tt/
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/sentil.toml model_samples --corner $$corner || exit 1; \
+		mkdir -p $(TRIM_YIELD)/$$corner; \
+		cp $(SAMPLES_SIM)/$$corner/parameters.json $(TRIM_YIELD)/$$corner/ || exit 1; \
+	done
+	$(PYTHON) benches/trim_yield.py --parameters $(TRIM_YIELD)
 
 clean:
 	rm -rf build

@@ -53,9 +53,9 @@ BENCHES = (
     Bench("loop", "benches/loop.sp"),
     Bench("ramp", "benches/ramp.sp", {"tramp": [1e-5, 1e-1]}),
     Bench("collapse", "benches/collapse.sp"),
-    # The bench holds its own supply waveform at 1.8 V, so one supply does. Its rows have samples,
+    # The bench holds its own supply waveforms at 1.8 V, so one supply does. Its rows have samples,
     # so it takes one fixed-seed draw at each crossing.
-    Bench("power_return", "benches/power_return.py", supplies=(1.98,), samples=1),
+    Bench("monitor", "benches/monitor.py", supplies=(1.98,), samples=1),
 )
 
 
@@ -279,12 +279,12 @@ def write_table(path, lines, crossing_list, started, minutes, missing, workers, 
             "allow: the five process corners at 0 and 70 C and at 1.55 and 1.98 V. Resistors and "
             "capacitors are nominal at tt, sf and fs, high at ff and low at ss. Every run simulates "
             f"{drawn_text(list(drawn))}, with nominal "
-            "devices but for power_return, through ``signoff sim`` with each crossing as a corner of a generated "
+            "devices but for monitor, through ``signoff sim`` with each crossing as a corner of a generated "
             "configuration, and each figure is judged against the limit of its row in the "
             "specification. A run that gives no figure fails. iq runs at 1.98 V only, because 1.55 V "
             "lies below the rising threshold, where rst_n is held and the bench gives no figure by "
             "design. The ramp bench also runs 100 ms ramps, held to the limits of the 10 ms ramp rows. "
-            "power_return sets its own supply, so it runs at 1.98 V only, and its rows have "
+            "monitor sets its own supply, so it runs at 1.98 V only, and its rows have "
             "mismatch samples, so it takes one fixed-seed draw at each crossing.", "",
             f"Run by ``{command}`` on {started}, {minutes:.0f} min with {workers} workers: "
             f"{len(figures)} figures, {len(met)} of them met, and {len(failed)} failing lines.", ""]

@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 import time
 from pathlib import Path
@@ -15,23 +14,6 @@ from sentil.session import SimulationError  # noqa: E402
 CODE_STEPS = (-4, 4)
 SPREAD = 0.025
 MID_CODE = 16
-YIELD_DRAWS = 2000
-YIELD_SEED = 1
-SPREAD_DRAWS = 4000
-SPREAD_SEED = 2
-
-
-def corner_of(environ=None):
-    """The run's corner name. The block runs set their own supplies, so SIGNOFF_VDD is only checked."""
-    environ = os.environ if environ is None else environ
-    corner = environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise SimulationError("missing environment: SIGNOFF_CORNER")
-    try:
-        float(environ.get("SIGNOFF_VDD", ""))
-    except ValueError as error:
-        raise SimulationError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from error
-    return corner
 
 
 def log(text):
@@ -62,28 +44,11 @@ def compare(environment, data):
     return nominal
 
 
-def summarize(data, nominal):
-    """The model's own figures: untrimmed threshold, equation residual and a short trim yield."""
+def summarize(nominal):
+    """The model's own figures: untrimmed threshold and equation residual."""
     bench.report("vth_fall_mid_v", nominal.falling_threshold(MID_CODE, 27))
     residual = max(abs(point.reference.residual) for point in nominal.points.values())
     bench.report("vref_residual_mv", residual * 1e3, 4)
-
-    spreads = model.Mismatch.from_parameters(data, nominal)
-    outcomes = [model.trim_outcome(nominal.perturbed(draw), index)
-                for index, draw in enumerate(spreads.draws(YIELD_DRAWS, YIELD_SEED))]
-    passed = sum(outcome.passed() for outcome in outcomes)
-    bench.report("trim_yield_pct", 100.0 * passed / len(outcomes), 5)
-    _, outside, unstartable = model.code_counts(outcomes)
-    bench.report("trim_out_of_range", outside)
-    bench.report("trim_unstartable", unstartable)
-
-    # model's VREF spread against the check run on transistors
-    measured, temperature = model.check_spread(data)
-    drawn = model.draw_vref_spread(nominal, spreads, temperature, SPREAD_DRAWS, SPREAD_SEED)
-    bench.report("vref_sigma_model_mv", drawn * 1e3, 4)
-    bench.report("vref_sigma_transistor_mv", measured * 1e3, 4)
-    bench.report("spread_ratio", drawn / measured, 4)
-    bench.report("model_samples", len(spreads.seeds))
 
 
 def threshold_noise(environment, nominal):
@@ -100,16 +65,17 @@ def threshold_noise(environment, nominal):
 
 
 def run(environment):
-    corner = corner_of()
+    corner = blocks.corner_of()
     started = time.monotonic()
     data = blocks.simulate(environment.folder / "blocks", environment.header, environment.netlist, corner,
+                           seeds=(), reference_seeds=(), check_seeds=(),
                            progress=lambda label: log(f"blocks, {label}: {time.monotonic() - started:.0f} s"))
     path = environment.folder / "parameters.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     log(f"parameters written to {path}")
 
     nominal = compare(environment, data)
-    summarize(data, nominal)
+    summarize(nominal)
     threshold_noise(environment, nominal)
     log(f"whole bench: {time.monotonic() - started:.0f} s")
 

@@ -9,7 +9,7 @@ from sentil.session import SimulationError  # noqa: E402
 
 def run(environment):
     with bench.Part(environment, "trim") as part:
-        result = bench.trim_search(part)
+        result = bench.shared_trim_search(environment, part)
         fall, rising = bench.thresholds_at(part, result.code, environment.temperature, result.threshold)
 
     hysteresis = rising - fall

@@ -1,7 +1,7 @@
 """One-point trim yield and trim codes through the model, a record outside CI.
 
-Reads the parameters that the model bench wrote in the last sign-off run,
-draws mismatch from its fixed-seed samples, trims every draw at 27 C with the
+Reads the parameters that the model_samples bench wrote, gathered by make
+trim-yield, draws mismatch from their fixed-seed samples, trims every draw at 27 C with the
 product's search and judges it at 0 and 70 C.
 """
 import argparse
@@ -27,7 +27,7 @@ SEEDS = {"tt": 1, "ss_cold": 2, "ff_hot": 3}
 def load(folder, corner):
     path = folder / corner / "parameters.json"
     if not path.is_file():
-        raise SystemExit(f"{path} is missing: run make signoff first")
+        raise SystemExit(f"{path} is missing: run make trim-yield, after make signoff")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -99,14 +99,14 @@ def write_record(results, command, date, out):
         "Trim yield from the model",
         "=========================",
         "",
-        f"Made by ``{command}`` on {date}, from the model bench's parameters of the sign-off run in",
-        "build/signoff/sentil/spec/model. Each draw takes one mismatch sample of every source the",
-        "model knows (pair, mirror ratios, R1, R0, EA offset, comparator offset and hysteresis, divider",
-        "units), with spreads and temperature correlation from the bench's fixed-seed samples. The",
-        "first measurement powers the draw up to 1.98 V at code 16, so a draw whose rising threshold",
-        "there lies above 1.98 V cannot start and fails. Every other draw is trimmed at 27 C by",
-        "``sentil.trim.search`` on the model and judged at 0 and 70 C against 1.5795 to 1.6605 V. It",
-        "fails when a threshold lies outside. A draw whose search ends at code 0 or 31 with 1.62 V",
+        f"Made by ``{command}`` on {date}, from the model_samples bench's parameters in build/trim_yield:",
+        "tt from the last sign-off run, ss_cold and ff_hot from runs of their own. Each draw takes one",
+        "mismatch sample of every source the model knows (pair, mirror ratios, R1, R0, EA offset,",
+        "comparator offset and hysteresis, divider units), with spreads and temperature correlation",
+        "from the bench's fixed-seed samples. The first measurement powers the draw up to 1.98 V at",
+        "code 16, so a draw whose rising threshold there lies above 1.98 V cannot start and fails.",
+        "Every other draw is trimmed at 27 C by ``sentil.trim.search`` on the model and judged at 0",
+        "and 70 C against 1.5795 to 1.6605 V. It fails when a threshold lies outside. A draw whose search ends at code 0 or 31 with 1.62 V",
         "beyond it is counted as out of range, and fails only if its thresholds do.",
         "",
     ]
@@ -197,7 +197,7 @@ def plots(results, out, command):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--parameters", type=Path, default=ROOT / "build" / "signoff" / "sentil" / "spec" / "model")
+    parser.add_argument("--parameters", type=Path, default=ROOT / "build" / "trim_yield")
     parser.add_argument("--draws", type=int, default=DRAWS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--date", default=datetime.date.today().isoformat())

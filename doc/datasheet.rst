@@ -212,9 +212,11 @@ parameters come from short runs of the blocks at each corner and at 0, 27 and 70
 mismatch spreads from fixed-seed samples of the same runs: 128 for the reference's sources and
 eight for the comparator and the divider (doc/model.rst). A check run of 128 other seeds of the core
 on transistors gives the VREF spread that the model's draws must match, within 0.8 to 1.25 at tt
-(model_spread). The model bench
-compares it with the whole monitor on transistors at the trim code and four codes either side;
-model_agreement in the table above is the largest distance.
+(model_spread). The samples take about 45 minutes a corner, so sign-off runs them at tt only, in
+the model_samples bench, and ``make trim-yield`` runs them at ss_cold and ff_hot. The model bench
+builds the nominal model at every corner and compares it with the whole monitor on transistors
+at the trim code and four codes either side; model_agreement in the table above is the largest
+distance.
 
 Noise
 -----

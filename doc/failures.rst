@@ -183,7 +183,9 @@ Reset released on the return from a fast power loss
    pbias-gated pfet from vdd to rst_n, xmp_keep, returns rst_n's charge into the falling supply
    the way xmp_charge does for the capacitor. Rerun with both changes written into the worst
    sample's extracted netlist, a dev deck of its 1 us loss reads 2.4%, against 34% with the
-   pull-up change alone.
+   pull-up change alone. In the clean-clone CI of c71e2fb the rows read 0.015 to 6.0% of VDD and
+   a release 72.6 to 147.4 us after the rising threshold over the three corners and five samples,
+   and 0.024 to 0.47% and 70.9 to 130.7 us on the macro's flat extraction.
 
 Layout
 ------
@@ -362,6 +364,22 @@ Operating point thrown out of range on the extracted R0
    an error, which voids the run. Every sample's and the check run's core decks now start from a
    ``.nodeset`` at the nominal solution, core nodes and R0 and R1 inner nodes alike. The replay
    then needs no gmin stepping, and VREF agrees with the stepped solution within 15 uV.
+
+Sign-off past the CI's two hours
+   The CI of c71e2fb was stopped at 7200 s, with the drawn configurations signed off and the whole
+   monitor still running; a clean-clone run of the same commit here took 154 minutes. The model
+   bench ran the eight comparator samples and 256 core runs of the model's mismatch at every
+   corner, about 45 minutes a corner on this machine against the 16 an earlier machine took, so it
+   timed out at its 30 minutes at every corner and failed model_agreement, untrimmed_centre and
+   model_spread. The planted divider fault reran the same bench at the three corners and timed
+   out again. The power_return bench repeated the trim search and threshold runs that the monitor
+   bench makes on the same 15 parts, 4 of its 11 minutes a part. We split the model bench: model
+   builds the nominal model at each corner and compares it with the transistors, all that
+   model_agreement, untrimmed_centre and the divider fault need, and model_samples runs the
+   samples at tt only, where model_spread is judged, while ``make trim-yield`` runs them at the
+   other corners for its record. The monitor bench now runs the power returns on the part it has
+   trimmed for its brown-outs, a trim sample judged at 0 and at 70 C is trimmed once for both
+   runs, and the whole monitor runs seven benches at a time beside the drawn configurations' two.
 
 Rising threshold lifted by its sweep
    The ramp bench took the rising threshold from a 0.1 V/ms sweep, which the comparator's delay

@@ -658,10 +658,11 @@ femtofarads more delay halt by microseconds. In the first floorplan
 xmp_bias_present stood at the left end of the pfet row, 18 um from its nfet,
 and bias_present ran beside supply_low, which falls just as bias_present has to
 rise. It carried 7.3 fF of wiring, 1.4 fF of it to supply_low, and the release
-after a 10 us ramp at ss_cold took 140.2 us. The sense column brings
+after a 10 us ramp at ss_cold took 140.2 us. The sense column brought
 bias_present to 4.7 fF, with 0.12 fF to supply_low, and the release to 136.7 us.
-Of the rest, 1.1 fF comes from bias_absent, mostly through the inverter's own
-gate and drain straps, which run side by side from the short gate.
+As drawn now it carries 4.5 fF, 0.13 fF of it to supply_low and 1.2 fF to
+bias_absent, mostly through the inverter's own gate and drain straps, which run
+side by side from the short gate.
 
 Capacitors
 ~~~~~~~~~~
@@ -725,9 +726,9 @@ The driver has its own sign-off configuration of kind analog,
 extracted driver. Its deck is the whole-monitor ramp bench, which includes the
 schematics of the other blocks. While drawing,
 ``signoff extract signoff/sentil_driver.toml sentil_driver`` runs the match in
-a second. The figures below are from
-``signoff run -j 2 signoff/sentil_driver.toml`` of 2026-12-23, which ended
-SIGNOFF PASS.
+a second. The figures below are from its ``signoff run -j 2
+signoff/sentil_driver.toml`` in the clean-clone CI of c71e2fb, 2026-12-24,
+which ended SIGNOFF PASS for the driver.
 
 +------------+-----------------------------------------------------------------+
 | Check      | Result                                                          |
@@ -737,25 +738,26 @@ SIGNOFF PASS.
 | LVS        | 42 devices and 10 ports match the schematic, which carries no   |
 |            | estimated wire loads now that the block is drawn                |
 +------------+-----------------------------------------------------------------+
-| Extraction | capacitance only, 185.5 fF of wiring                            |
+| Extraction | capacitance only, 186.3 fF of wiring                            |
 +------------+-----------------------------------------------------------------+
 
 +---------+---------------------+---------------------+
 | Corner  | Release, 10 us ramp | Release, 10 ms ramp |
 +=========+=====================+=====================+
-| tt      | 102.7 us            | 28.1 us             |
+| tt      | 103.5 us            | 28.3 us             |
 +---------+---------------------+---------------------+
-| ss_cold | 136.7 us            | 22.1 us             |
+| ss_cold | 136.8 us            | 22.3 us             |
 +---------+---------------------+---------------------+
-| ff_hot  | 73.7 us             | 23.9 us             |
+| ff_hot  | 74.7 us             | 24.1 us             |
 +---------+---------------------+---------------------+
 
 The limit is 200 us. The schematic without its old wire estimates released in
-117.6 us after the 10 us ramp at ss_cold in the same configuration
-(``signoff sim signoff/sentil_driver.toml ramp --corner ss_cold --schematic``).
+118.0 us after the 10 us ramp at ss_cold in the same configuration
+(``signoff sim signoff/sentil_driver.toml ramp --corner ss_cold --schematic``,
+run of 2026-12-24).
 Most of the 19 us between the two is the bias-present sense (see Routing
 above). The rest lies in the delay and the deglitch filter, whose nodes carry
-17 fF and 7.9 fF of wiring beside their capacitors. The whole-monitor
+16.5 fF and 8.8 fF of wiring beside their capacitors. The whole-monitor
 configuration now lists the driver's layout as well.
 
 Macro, sentil

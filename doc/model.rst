@@ -6,9 +6,12 @@ Design
 
 ``sentil/model.py`` computes Sentil's falling threshold from the design equations, with every
 parameter taken from short block simulations at one corner and at 0, 27 and 70 C. The model
-bench (``benches/model.py``) runs those simulations through the sign-off header and netlist, builds
-the model, and compares its threshold with the whole monitor's on transistors. The long records,
-trim yield and trim codes over 10,000 mismatch draws, run the same model outside CI.
+bench (``benches/model.py``) runs the nominal simulations through the sign-off header and netlist,
+builds the model, and compares its threshold with the whole monitor's on transistors. The
+model_samples bench (``benches/model_samples.py``) runs the mismatch samples and the check run,
+which take about 45 minutes a corner, so sign-off runs it at tt only. The long records, trim
+yield and trim codes over 10,000 mismatch draws, run the same model outside CI, and ``make
+trim-yield`` runs the samples at ss_cold and ff_hot for them.
 
 Equations
 ---------
@@ -104,13 +107,13 @@ the 8% of untrimmed_centre. The planted fault that leaves one double unit out of
 lower leg, in its schematic and its layout alike, lifts that figure to 1.756 to 1.852 V and fails
 the row at every corner.
 
-The reference's sources take 128 samples per corner and the comparator's and the divider's eight.
-With 32 of each, as at first, the model's VREF spread at 27 C read 11.2 mV against 10.7 mV over the
+The reference's sources take 128 samples and the comparator's and the divider's eight. With 32
+of each, as at first, the model's VREF spread at 27 C read 11.2 mV against 10.7 mV over the
 check run (sign-off run before the error amplifier was split), and 11.44 mV against 8.7 mV once the
 split had moved the kit's draws onto other instances, a ratio of 1.31 outside model_spread's 0.8 to
 1.25. A spread taken from 32 samples is itself uncertain by about 12%, so the ratio of two of them
 by about 18%, and both runs now take 128 (doc/failures.rst). doc/figures.rst gives both spreads
-of the sign-off run at every corner.
+of the sign-off run at tt.
 
 
 Noise

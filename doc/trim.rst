@@ -67,6 +67,13 @@ so we set the temperature before every transient and fail the run unless
 ngspice reports it. After the search at 27 C each bench works at the run's
 temperature and the chosen code.
 
+A trim sample is judged at 0 and at 70 C in two runs, which would search the
+same part twice. As on a production part, we trim it once: the first of the
+two runs searches under a lock and writes its result into ``shared_trim``
+beside the run folders, keyed by the header and netlist without their
+temperature lines, and the other reads it (``sentil.bench.shared_trim_search``).
+A run that finds no result once it holds the lock searches for itself.
+
 .. list-table::
    :header-rows: 1
 
@@ -84,8 +91,11 @@ temperature and the chosen code.
    * - monitor
      - thresholds as in trim, then a cold power-up to 1.8 V and brown-outs
        to 1.4 V, 1.0 V and 0.5 V at 1 V/ms, 100 us at the bottom, 400 us
-       at 1.8 V
-     - ``errors``, ``edges``, ``vth_fall_v``
+       at 1.8 V; then the power returns: from the released part, the
+       supply removed in 1 us and in 10 us, off for 1, 20, 100 and 300 us,
+       back in 10 us and held 400 us
+     - ``errors``, ``edges``, ``vth_fall_v``, ``vth_rise_v``,
+       ``return_held_pct``, ``return_release_us``
 
 The monitor bench wants rst_n asserted once VDD has been below the falling
 threshold for 30 us, and on every upward ramp while VDD lies between 0.7 V

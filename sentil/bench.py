@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import os
 import sys
 from dataclasses import dataclass
@@ -263,6 +266,48 @@ def trim_search(part):
     """One-point trim at 27 C on the whole part, powered up to the top of the supply range."""
     meter = ThresholdMeter(part, trim.SEARCH_TEMPERATURE, top=trim.POWER_UP_LEVEL)
     return trim.search(meter.falling)
+
+
+def part_key(environment):
+    """A name for the part that a run simulates, the same at every temperature it is judged at.
+
+    The runs of one mismatch sample at 0 and 70 C differ only in the header's title and .temp
+    lines, so those are left out.
+    """
+    digest = hashlib.sha256()
+    for line in environment.header.read_text().splitlines()[1:]:
+        if not line.strip().lower().startswith(".temp"):
+            digest.update(line.encode() + b"\n")
+    digest.update(environment.netlist.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def shared_trim_search(environment, part):
+    """The 27 C trim of a part, searched once for all the runs that judge it at other temperatures.
+
+    A production part is trimmed once and then tested hot and cold, and so is a mismatch sample
+    here: the first of its runs takes the lock, searches and writes the result into a folder
+    beside the runs' own, and the others wait for it and read it. A run that finds no result
+    after the lock, because the searching run failed, searches itself.
+    """
+    folder = environment.folder.parent / "shared_trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    key = part_key(environment)
+    record = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.is_file():
+            data = json.loads(record.read_text())
+            print(f"trim at 27 C read from {record}", file=sys.stderr)
+            return trim.TrimResult(code=data["code"], threshold=data["threshold"],
+                                   measured={int(code): value for code, value in data["measured"].items()},
+                                   in_range=data["in_range"])
+        result = trim_search(part)
+        written = record.with_suffix(".part")
+        written.write_text(json.dumps({"code": result.code, "threshold": result.threshold,
+                                       "measured": result.measured, "in_range": result.in_range}) + "\n")
+        written.rename(record)
+        return result
 
 
 def thresholds_at(part, code, temperature, expected):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -748,6 +749,19 @@ def sample_runner(folder, seed, header_text, program):
     copy.write_text(f"* The run's header with mismatch on and seed {seed}, written by {WRITER}\n"
                     + sample_header(header_text, seed))
     return runner, copy
+
+
+def corner_of(environ=None):
+    """The run's corner name. The block runs set their own supplies, so SIGNOFF_VDD is only checked."""
+    environ = os.environ if environ is None else environ
+    corner = environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("missing environment: SIGNOFF_CORNER")
+    try:
+        float(environ.get("SIGNOFF_VDD", ""))
+    except ValueError as error:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from error
+    return corner
 
 
 def simulate(folder, header, netlist, corner, seeds=SEEDS, reference_seeds=REFERENCE_SEEDS,

@@ -146,7 +146,10 @@ reset asserted to 10 us. ripple_lowest holds the lowest rst_n under ripple to 70
 power_return_held and power_return_release remove the supply from the released part in 1 us and
 in 10 us, leave it off for 1 to 300 us and bring it back in 10 us: rst_n must stay under 30% of
 VDD from 0.7 V up to the rising threshold and be released within 200 us of it.
-model_spread compares the model's VREF spread with a 128-seed run of the core on transistors.
+model_spread compares the model's VREF spread with a 128-seed run of the core on transistors, at
+tt only, in the model_samples bench, whose samples take about 45 minutes. The monitor bench runs
+the power returns on the part that it has trimmed for its brown-outs, so the two share one trim
+search.
 
 The macro's configuration, signoff/sentil_macro.toml, runs the locked monitor_corners and eight of
 those rows again on the flat extraction of the whole macro: ramp_10us_release, reset_delay,
@@ -174,7 +177,8 @@ temperature, supply and passives (doc/crossings.rst), `make silicon-tc` reruns t
 and the trimmed threshold with the kit's resistor TC written onto every res_xhigh_po body
 (doc/silicon_tc.rst), `make iq-supply` records the supply current against VDD
 (doc/iq_supply.rst), and `make trim-yield` runs the one-point trim over 10,000 mismatch draws per
-corner through the model, from the parameters of the last sign-off run (doc/trim_yield.rst).
+corner through the model, with the model's samples at tt from the last sign-off run and at
+ss_cold and ff_hot from two runs of its own (doc/trim_yield.rst).
 Each record names the command and date of the run that wrote it.
 
 ## Running it
@@ -212,14 +216,14 @@ project:
 
 | Command | Does |
 |---|---|
-| `make signoff` | makes build/venv, draws the blocks and the macro, writes the views and runs the whole sign-off: `signoff run` on signoff/sentil.toml on six cores, beside sentil_core, sentil_refres, sentil_divider, sentil_comparator, sentil_driver and sentil_macro one after another on two |
+| `make signoff` | makes build/venv, draws the blocks and the macro, writes the views and runs the whole sign-off: `signoff run` on signoff/sentil.toml seven benches at a time, beside sentil_core, sentil_refres, sentil_divider, sentil_comparator, sentil_driver and sentil_macro one after another, two at a time |
 | `make test` | makes build/venv and runs the unit tests: trim search, measurement, model, block and noise parsing, views |
 | `make layout` | draws the five blocks and then the macro into build/gds |
 | `make views` | writes the macro's LEF, Liberty and Verilog views into build/views |
 | `make crossings` | the shortest benches at the crossings, 100 ms ramps included, outside CI (37 min on 3 workers) |
 | `make silicon-tc` | reference and trimmed threshold with the resistor TC, outside CI (about 4 min) |
 | `make iq-supply` | supply current against VDD at three corners, outside CI (about 5 min on 3 workers) |
-| `make trim-yield` | trim yield and trim codes over 10,000 draws per corner through the model, outside CI, after `make signoff` (about 2 min) |
+| `make trim-yield` | trim yield and trim codes over 10,000 draws per corner through the model, outside CI, after `make signoff` (about 90 min, the samples at ss_cold and ff_hot one after the other) |
 | `make plots` and `make results RUN=...` | datasheet plots and results tables from the last sign-off run |
 | `make tables` | regenerates the gm/ID, delay and ΔVth tables in tables/ |
 
