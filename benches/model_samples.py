@@ -13,6 +13,10 @@ YIELD_SEED = 1
 SPREAD_DRAWS = 4000
 SPREAD_SEED = 2
 
+# Samples simulated at a time. The bench starts after the locked rows' runs have been handed out,
+# so four at a time finish it in about 17 minutes instead of 45, while the other benches thin out.
+WORKERS = 4
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -42,6 +46,7 @@ def run(environment):
     corner = blocks.corner_of()
     started = time.monotonic()
     data = blocks.simulate(environment.folder / "blocks", environment.header, environment.netlist, corner,
+                           workers=WORKERS,
                            progress=lambda label: log(f"blocks, {label}: {time.monotonic() - started:.0f} s"))
     path = environment.folder / "parameters.json"
     path.write_text(json.dumps(data, indent=1) + "\n")

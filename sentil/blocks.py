@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -765,11 +766,12 @@ def corner_of(environ=None):
 
 
 def simulate(folder, header, netlist, corner, seeds=SEEDS, reference_seeds=REFERENCE_SEEDS,
-             check_seeds=CHECK_SEEDS, program="ngspice", progress=None):
+             check_seeds=CHECK_SEEDS, program="ngspice", progress=None, workers=1):
     """Raw block measurements of the nominal run and the mismatch samples, in the model's layout.
 
     The check run gives VREF at 27 C and 1.62 V from the core run alone, at seeds the model's
-    samples do not use.
+    samples do not use. The samples need the nominal run first; after it, workers seeds run at
+    a time, each ngspice process in its own folder.
     """
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -787,32 +789,36 @@ def simulate(folder, header, netlist, corner, seeds=SEEDS, reference_seeds=REFER
     nominal = simulate_blocks(Runner(folder / "nominal", program), header, netlist)
     if progress:
         progress("nominal")
-    samples = []
-    for seed in seeds:
+
+    def sample(seed):
         runner, copy = sample_runner(folder, seed, header_text, program)
         blocks = simulate_blocks(runner, copy, netlist, nominal=nominal)
-        samples.append({"seed": seed, **by_temperature(blocks)})
         if progress:
             progress(f"seed {seed}")
+        return {"seed": seed, **by_temperature(blocks)}
 
-    reference_samples = []
-    for seed in reference_seeds:
+    def reference_sample(seed):
         runner, copy = sample_runner(folder, seed, header_text, program)
         blocks = simulate_reference(runner, [copy, netlist], netlist, SAMPLE_VREF_TOLERANCE, nominal)
-        reference_samples.append({"seed": seed, **by_temperature(blocks)})
-    if progress and reference_seeds:
-        progress(f"reference seeds {reference_seeds[0]} to {reference_seeds[-1]}")
+        return {"seed": seed, **by_temperature(blocks)}
 
-    check = []
     nodes = resistor_nodes(netlist, "sentil_refres")
     start = reference_start(nominal[CHECK_TEMPERATURE]["reference"], nodes)
-    for seed in check_seeds:
+
+    def check_sample(seed):
         runner, copy = sample_runner(folder, seed, header_text, program)
         reference = parse_reference(runner.run("reference", reference_deck([copy, netlist], nodes, start)), nodes,
                                     SAMPLE_VREF_TOLERANCE)
-        check.append({"seed": seed, "vref": reference[CHECK_TEMPERATURE]["vref"][0]})
-    if progress and check_seeds:
-        progress(f"check seeds {check_seeds[0]} to {check_seeds[-1]}")
+        return {"seed": seed, "vref": reference[CHECK_TEMPERATURE]["vref"][0]}
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        samples = list(pool.map(sample, seeds))
+        reference_samples = list(pool.map(reference_sample, reference_seeds))
+        if progress and reference_seeds:
+            progress(f"reference seeds {reference_seeds[0]} to {reference_seeds[-1]}")
+        check = list(pool.map(check_sample, check_seeds))
+        if progress and check_seeds:
+            progress(f"check seeds {check_seeds[0]} to {check_seeds[-1]}")
 
     return {"corner": corner, "temperatures": list(TEMPERATURES), "nominal": by_temperature(nominal),
             "samples": samples, "reference_samples": reference_samples,
