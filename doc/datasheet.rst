@@ -102,7 +102,7 @@ judged.
 .. figure:: monitor_tt.png
 
    Cold power-up and brown-outs to 1.4, 1.0 and 0.5 V at tt after the 27 C trim (monitor bench,
-   five blocks extracted, clean-clone CI of 5a6978b, 2026-12-24; ``make plots``).
+   five blocks extracted, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
 
 .. figure:: iq_supply.png
 
@@ -175,8 +175,8 @@ the one the model runs over 10,000 mismatch draws per corner (``make trim-yield`
 run of 2026-12-23 from the parameters of that day's sign-off run). The model's reference spread now
 agrees with transistors: its draws give a VREF sigma at 27 C of 11.4 to 11.6 mV, against 10.6 to
 10.8 mV over a 32-seed run of the core on transistors, a ratio of 1.07 at each corner (model_spread,
-1.07 over 128 seeds in the clean-clone CI of 5a6978b, which draws with other seeds). No draw had its code-16 rising threshold above 1.98 V, so every draw could
-start; the highest was 1.9502 V at ff_hot. At tt and ff_hot every draw met 1.5795 to 1.6605 V at 0
+1.071 over 128 seeds in the clean-clone CI of f643b56, which draws with other seeds). No draw had
+its code-16 rising threshold above 1.98 V, so every draw could start; the highest was 1.9502 V at ff_hot. At tt and ff_hot every draw met 1.5795 to 1.6605 V at 0
 and 70 C after the trim at 27 C. At ss_cold 9,999 of 10,000 did: four draws found 1.62 V above
 their code-0 threshold, and one of them, draw 3076, read 1.5769 V at 0 C, under the lower limit.
 The nominal part at ss_cold sits 4.6% low at code 16 (untrimmed_centre, 1.546 V), so the top of
@@ -201,7 +201,7 @@ the trim range is nearer there. Codes 0 to 27 were chosen, most often 14 at tt, 
 .. figure:: threshold_trimmed.png
 
    Trimmed falling threshold at 0 and 70 C on transistors, 10 mismatch samples per corner, five
-   blocks extracted (trim bench, clean-clone CI of 5a6978b, 2026-12-24; ``make plots``).
+   blocks extracted (trim bench, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
 
 Threshold model
 ---------------

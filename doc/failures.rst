@@ -380,6 +380,11 @@ Sign-off past the CI's two hours
    other corners for its record. The monitor bench now runs the power returns on the part it has
    trimmed for its brown-outs, a trim sample judged at 0 and at 70 C is trimmed once for both
    runs, and the whole monitor runs seven benches at a time beside the drawn configurations' two.
+   signoff hands out runs in the order of the rows, the locked ones first, so model_samples starts
+   late; it runs four samples at a time and takes 16 minutes. The clean-clone CI of f643b56 ended
+   green in 100 minutes here. Of the 160 values that its whole-monitor rows and the run of c71e2fb
+   both printed, 159 are equal and one, supply_low_trip at ss_cold, reads 1.39259 V against
+   1.3926 V.
 
 Rising threshold lifted by its sweep
    The ramp bench took the rising threshold from a 0.1 V/ms sweep, which the comparator's delay
