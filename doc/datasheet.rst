@@ -104,6 +104,13 @@ judged.
    Cold power-up and brown-outs to 1.4, 1.0 and 0.5 V at tt after the 27 C trim (monitor bench,
    five blocks extracted, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
 
+.. figure:: power_return.png
+
+   Power returns of the part with the highest rst_n on the way back, ss_cold sample 2: four
+   losses with a 1 us fall, and the return after the 1 us one, where rst_n reads 42 mV, 6.0% of
+   VDD, as the supply passes 0.7 V and is pulled to ground a few microseconds later. The dashed line is the part's rising threshold (monitor
+   bench, five blocks extracted, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
+
 .. figure:: iq_supply.png
 
    Supply current against VDD after a cold power-up at each level, code 16, extracted core

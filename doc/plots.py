@@ -13,6 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sentil import power_return  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "sentil" / "spec"
 OUT = ROOT / "doc"
 LIMITS = (1.5795, 1.6605)
@@ -42,6 +46,67 @@ def monitor_plot():
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "monitor_tt.png", metadata=metadata(source))
+
+
+def read_wave(source):
+    with open(source) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(source, skiprows=1)
+    if names[:3] != ["time", "v(vdd)", "v(rst_n)"] or data.ndim != 2 or data.shape[1] != len(names) \
+            or len(data) < 10:
+        raise SystemExit(f"{source} does not hold time, v(vdd) and v(rst_n) first")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def printed(log, name):
+    for line in log.read_text().splitlines():
+        key, equals, value = line.partition(" = ")
+        if equals and key == name:
+            return float(value)
+    raise SystemExit(f"{log} prints no {name}")
+
+
+def power_return_plot():
+    """The part and the loss with the highest rst_n on the way back, whole run and that return."""
+    source = RUN / "values.csv"
+    with open(source) as handle:
+        held = [row for row in csv.DictReader(handle) if row["row"] == "power_return_held"]
+    if not held:
+        raise SystemExit(f"{source} holds no power_return_held values")
+    worst = max(held, key=lambda row: float(row["value"]))
+    folder = RUN / "monitor" / worst["where"].replace(" ", "_")
+    rising = printed(folder / "command.log", "vth_rise_v")
+
+    found = []
+    for run_plan in power_return.loss_runs():
+        label = f"return_fall_{run_plan.losses[0].fall * 1e6:g}us"
+        waves = sorted(folder.glob(f"monitor_*_{label}.txt"))
+        if len(waves) != 1:
+            raise SystemExit(f"{folder} holds {len(waves)} waves of {label}, not one")
+        time, supply, reset = read_wave(waves[0])
+        for loss in run_plan.losses:
+            judged = power_return.judge_return(time, supply, reset, loss, rising)
+            found.append((judged.held_pct, waves[0], loss))
+    _, wave, loss = max(found, key=lambda item: item[0])
+    time, supply, reset = read_wave(wave)
+
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    whole.plot(time * 1e3, supply, label="VDD")
+    whole.plot(time * 1e3, reset, label="rst_n")
+    whole.set_xlabel("time (ms)")
+    whole.set_ylabel("V")
+    whole.legend(loc="lower right", fontsize=8)
+    whole.grid(alpha=0.3)
+    window = (time >= loss.start - 2e-6) & (time <= loss.back + power_return.RETURN_RAMP + 15e-6)
+    zoom.plot((time[window] - loss.back) * 1e6, supply[window])
+    zoom.plot((time[window] - loss.back) * 1e6, reset[window])
+    zoom.axhline(rising, color="gray", linestyle="--", linewidth=0.8)
+    zoom.set_xlabel("time from the return (us)")
+    zoom.grid(alpha=0.3)
+    figure.suptitle(f"Supply removed in {loss.fall * 1e6:g} us, off {loss.off * 1e6:g} us, back in 10 us, "
+                    f"{worst['where']}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "power_return.png", metadata=metadata(wave))
 
 
 def threshold_plot():
@@ -78,3 +143,4 @@ if __name__ == "__main__":
         sys.exit(f"{RUN} is missing: run make signoff first")
     monitor_plot()
     threshold_plot()
+    power_return_plot()
