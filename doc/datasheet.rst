@@ -113,9 +113,10 @@ judged.
 
 .. figure:: iq_supply.png
 
-   Supply current against VDD after a cold power-up at each level, code 16, extracted core
-   (``make iq-supply``, run of 2026-12-23; table in doc/iq_supply.rst). The step near the
-   threshold is the comparator's second stage and output coming on at release.
+   Supply current against VDD after a cold power-up at each level, code 16, five blocks extracted
+   (``make iq-supply``, run of 2026-12-25; table in doc/iq_supply.rst). At release the
+   comparator's second stage and output come on and the driver stops sinking the currents that
+   hold reset, so the total steps up by 3 to 5 nA at tt and ss_cold and down by 10 nA at ff_hot.
 
 Reference as carried to SKY130
 ------------------------------
@@ -429,7 +430,9 @@ What is not simulated or only estimated
   ff_hot, so ref_startup and cold_start there read the release time, about 77 us, and not the
   start-up. On the macro's flat extraction it stays under the band and cold_start reads 22.6 us
   (doc/failures.rst). Both are inside the 100 us limit.
-- The driver draws 15.5 to 27.2 nA at ff_hot while the supply sits between 1.1 V and the
-  threshold, against 13.3 to 14.7 nA once released (doc/iq_supply.rst, run of 2026-12-23). This
-  is over the 10 nA planned for start-up and driver at that corner, though inside the total
-  budget, and it is not further explained here.
+- While reset is held, xmp_keep's current flows into the held rst_n, and below the supply-low
+  trip xmp_charge's unit flows through xmn_clear as well, which holds the delay capacitor empty.
+  The driver then draws 14.8 to 20.9 nA at tt and 24.3 to 42.6 nA at ff_hot, against 5.2 to
+  5.7 nA and 16.1 to 17.7 nA once released (doc/iq_supply.rst, run of 2026-12-25). Released at ff_hot, that is over the
+  10 nA planned for start-up and driver at that corner, though inside the total budget, and it is
+  not further explained here.

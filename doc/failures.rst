@@ -185,7 +185,10 @@ Reset released on the return from a fast power loss
    sample's extracted netlist, a dev deck of its 1 us loss reads 2.4%, against 34% with the
    pull-up change alone. In the clean-clone CI of c71e2fb the rows read 0.015 to 6.0% of VDD and
    a release 72.6 to 147.4 us after the rising threshold over the three corners and five samples,
-   and 0.024 to 0.47% and 70.9 to 130.7 us on the macro's flat extraction.
+   and 0.024 to 0.47% and 70.9 to 130.7 us on the macro's flat extraction. The repair costs
+   current while reset is held: in ``make iq-supply`` of 2026-12-25 the driver draws 14.8 to
+   20.9 nA at tt below the threshold, against 0.5 to 5.3 nA before, and 5.2 to 5.7 nA once
+   released, as before.
 
 Layout
 ------
