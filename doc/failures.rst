@@ -187,8 +187,8 @@ Reset released on the return from a fast power loss
    a release 72.6 to 147.4 us after the rising threshold over the three corners and five samples,
    and 0.024 to 0.47% and 70.9 to 130.7 us on the macro's flat extraction. The repair costs
    current while reset is held: in ``make iq-supply`` of 2026-12-25 the driver draws 14.8 to
-   20.9 nA at tt below the threshold, against 0.5 to 5.3 nA before, and 5.2 to 5.7 nA once
-   released, as before.
+   20.9 nA at tt below the threshold, against 0.5 to 5.3 nA in the record of 2026-12-23 (the
+   driver before the repair, from its schematic), and 5.2 to 5.7 nA once released, as then.
 
 Layout
 ------
