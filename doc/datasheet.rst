@@ -413,6 +413,16 @@ degrees, reset came within 19.2 us of a 1 V/ms crossing, the driver reported a c
 before the crossing within 4.8 us, and the supply-low trip lay between 1.005 and 1.441 V, close to
 both ends of its 1.0 to 1.45 V window.
 
+That record predates the driver's layout and its repair for the power returns. A rerun on
+2026-12-25, with all five blocks extracted, was stopped for time after its 150 start-up,
+dead-start, trip, iq, fall and loop runs and 6 of its 40 ramp runs; the other ramp runs and its
+collapse and monitor runs did not run, and it wrote no table. In the runs it finished, the
+start-up after a 10 us ramp took at most 48 us,
+the start from a dead core at most 53 us, the phase margin was at least 53 degrees, the reset
+delay 15.8 to 21.2 us, the current at 1.98 V 244 to 316 nA, the release after a 10 us ramp at
+most 108 us with rst_n under 0.03% of VDD before the threshold (tt and ss only), and the
+supply-low trip lay between 1.003 and 1.438 V, still inside its window at both ends.
+
 What is not simulated or only estimated
 ---------------------------------------
 

@@ -224,7 +224,7 @@ project:
 | `make test` | makes build/venv and runs the unit tests: trim search, measurement, model, block and noise parsing, views |
 | `make layout` | draws the five blocks and then the macro into build/gds |
 | `make views` | writes the macro's LEF, Liberty and Verilog views into build/views |
-| `make crossings` | the shortest benches at the crossings, 100 ms ramps included, outside CI (37 min on 3 workers) |
+| `make crossings` | the shortest benches at the crossings, 100 ms ramps included, outside CI (its last full run took 37 min on 3 workers, before the driver's extraction and the monitor runs joined it; a rerun of 2026-12-25 on 6 workers was stopped after 47 min with 156 of its 240 runs done) |
 | `make silicon-tc` | reference and trimmed threshold with the resistor TC, outside CI (about 4 min) |
 | `make iq-supply` | supply current against VDD at three corners, outside CI (about 5 min on 3 workers) |
 | `make trim-yield` | trim yield and trim codes over 10,000 draws per corner through the model, outside CI, after `make signoff` (about 90 min, the samples at ss_cold and ff_hot one after the other) |
