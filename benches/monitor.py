@@ -27,28 +27,40 @@ def brown_outs(part, code, temperature, fall, rising):
     bench.report("vth_fall_v", fall)
 
 
-def power_returns(part, code, temperature, rising):
-    """Supply removed from the released state and brought back, judged on each return."""
+def judged_returns(part, code, temperature, rising, runs, name):
+    """Each run from the released state, judged on every return it holds."""
     returns = []
-    for run_plan in power_return.loss_runs():
-        label = f"return_fall_{run_plan.losses[0].fall * 1e6:g}us"
+    for run_plan in runs:
+        label = f"{name}_fall_{run_plan.losses[0].fall * 1e6:g}us"
         time, supply, reset = part.simulate(code, run_plan.corners, run_plan.stop, temperature, RETURN_STEP,
                                             label=label, rail_margin=RETURN_RAIL_MARGIN)
         bench.check_released(time, supply, reset, power_return.RELEASED_BY)
         for loss in run_plan.losses:
             judged = power_return.judge_return(time, supply, reset, loss, rising)
             release = "none" if judged.release_us is None else f"{judged.release_us:.1f} us"
-            print(f"fall {loss.fall * 1e6:g} us, off {loss.off * 1e6:g} us: held {judged.held_pct:.2f}%, "
-                  f"release {release} {judged.problem}".rstrip(), file=sys.stderr)
+            print(f"fall {loss.fall * 1e6:g} us to {loss.level:g} V, off {loss.off * 1e6:g} us: "
+                  f"held {judged.held_pct:.2f}%, release {release} {judged.problem}".rstrip(), file=sys.stderr)
             returns.append(judged)
+    return power_return.worst(returns)
 
-    overall = power_return.worst(returns)
-    bench.report("vth_rise_v", rising)
-    bench.report("return_held_pct", overall.held_pct, 4)
+
+def report_returns(overall, name):
+    bench.report(f"{name}_held_pct", overall.held_pct, 4)
     if overall.release_us is None:
-        print(f"power return: {overall.problem}, no release figure", file=sys.stderr)
+        print(f"{name}: {overall.problem}, no release figure", file=sys.stderr)
     else:
-        bench.report("return_release_us", overall.release_us, 4)
+        bench.report(f"{name}_release_us", overall.release_us, 4)
+
+
+def power_returns(part, code, temperature, rising):
+    """Supply removed from the released state and brought back from 0 V."""
+    bench.report("vth_rise_v", rising)
+    report_returns(judged_returns(part, code, temperature, rising, power_return.loss_runs(), "return"), "return")
+
+
+def power_dips(part, code, temperature, rising):
+    """Fast falls that stop between 0.3 and 0.6 V, and the return from there."""
+    report_returns(judged_returns(part, code, temperature, rising, power_return.dip_runs(), "dip"), "dip")
 
 
 def run(environment):
@@ -59,6 +71,7 @@ def run(environment):
             raise SimulationError(f"rising threshold {rising:.4f} V is not above the falling one {fall:.4f} V")
         brown_outs(part, result.code, environment.temperature, fall, rising)
         power_returns(part, result.code, environment.temperature, rising)
+        power_dips(part, result.code, environment.temperature, rising)
 
 
 if __name__ == "__main__":

@@ -93,9 +93,12 @@ A run that finds no result once it holds the lock searches for itself.
        to 1.4 V, 1.0 V and 0.5 V at 1 V/ms, 100 us at the bottom, 400 us
        at 1.8 V; then the power returns: from the released part, the
        supply removed in 1 us and in 10 us, off for 1, 20, 100 and 300 us,
-       back in 10 us and held 400 us
+       back in 10 us and held 400 us; then the dips: the supply dropped in
+       1 us and in 10 us to 0.3, 0.4, 0.5 and 0.6 V, left there 1, 20 and
+       70 us, back at 0.18 V/us and held 250 us
      - ``errors``, ``edges``, ``vth_fall_v``, ``vth_rise_v``,
-       ``return_held_pct``, ``return_release_us``
+       ``return_held_pct``, ``return_release_us``, ``dip_held_pct``,
+       ``dip_release_us``
 
 The monitor bench wants rst_n asserted once VDD has been below the falling
 threshold for 30 us, and on every upward ramp while VDD lies between 0.7 V

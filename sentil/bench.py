@@ -16,7 +16,8 @@ TOP_LEVEL = ROOT / "netlist" / "sentil.spice"
 WIRE_LOAD = ROOT / "netlist" / "sentil_wire_load.spice"
 BLOCKS = ("sentil_core", "sentil_refres", "sentil_divider", "sentil_comparator", "sentil_driver")
 
-SUPPLY_CORNERS = 24
+# Enough for twelve dips after a power-up
+SUPPLY_CORNERS = 52
 SIGNALS = ("v(vdd)", "v(rst_n)", "v(xdut.vtap)")
 
 # A res_xhigh_po body can land in its negative-resistance region at a switching edge and stay

@@ -11,9 +11,14 @@ FALLS = (1e-6, 10e-6)
 OFF_TIMES = (1e-6, 20e-6, 100e-6, 300e-6)
 RETURN_RAMP = 10e-6
 
+# Fast falls that stop above 0 V, where a core rail's load stops drawing current
+DIP_LEVELS = (0.3, 0.4, 0.5, 0.6)
+DIP_STAYS = (1e-6, 20e-6, 70e-6)
+
 # Time at the top after each return: the 200 us allowed for release, and as long again to see
-# that rst_n stays released
+# that rst_n stays released. The dips are twelve to a run, so they keep only 50 us to see it.
 HOLD = 400e-6
+DIP_HOLD = 250e-6
 
 
 @dataclass
@@ -21,15 +26,18 @@ class Loss:
     fall: float
     off: float
     start: float
+    level: float = 0.0
+    rise: float = RETURN_RAMP
+    hold: float = HOLD
 
     @property
     def back(self):
-        """The supply starts to come back from 0 V."""
+        """The supply starts to come back from its level."""
         return self.start + self.fall + self.off
 
     @property
     def end(self):
-        return self.back + RETURN_RAMP + HOLD
+        return self.back + self.rise + self.hold
 
 
 @dataclass
@@ -42,25 +50,37 @@ class Run:
         return self.corners[-1][0]
 
 
-def loss_runs(top=TOP, falls=FALLS, off_times=OFF_TIMES):
-    """One run for each fall time: power-up and release, then a loss for each off time.
+def chained_runs(top, falls, stops, hold):
+    """One run for each fall time: power-up and release, then a loss for each (level, off) stop.
 
-    Each loss removes the supply from top in its fall time, leaves it at 0 V
-    for its off time, brings it back in RETURN_RAMP and holds it for HOLD.
+    Each loss takes the supply from top to its level in the fall time, leaves
+    it there for its off time, brings it back at the slope of a RETURN_RAMP
+    from 0 V to TOP, and holds it at top for hold.
     """
     runs = []
     for fall in falls:
         corners = [(0.0, 0.0), (POWER_UP, top), (RELEASED_BY, top)]
         losses = []
         time = RELEASED_BY
-        for off in off_times:
-            loss = Loss(fall=fall, off=off, start=time)
-            corners += [(loss.start + fall, 0.0), (loss.back, 0.0), (loss.back + RETURN_RAMP, top),
+        for level, off in stops:
+            rise = RETURN_RAMP * (top - level) / TOP
+            loss = Loss(fall=fall, off=off, start=time, level=level, rise=rise, hold=hold)
+            corners += [(loss.start + fall, level), (loss.back, level), (loss.back + rise, top),
                         (loss.end, top)]
             losses.append(loss)
             time = loss.end
         runs.append(Run(corners=corners, losses=losses))
     return runs
+
+
+def loss_runs(top=TOP, falls=FALLS, off_times=OFF_TIMES):
+    """The supply removed to 0 V for each off time, one run for each fall time."""
+    return chained_runs(top, falls, [(0.0, off) for off in off_times], HOLD)
+
+
+def dip_runs(top=TOP, falls=FALLS, levels=DIP_LEVELS, stays=DIP_STAYS):
+    """The supply dropped to each level for each stay, one run for each fall time."""
+    return chained_runs(top, falls, [(level, stay) for level in levels for stay in stays], DIP_HOLD)
 
 
 @dataclass

@@ -140,3 +140,32 @@ def test_supply_that_never_reaches_the_threshold_is_refused():
     time, supply = sampled(run)
     with pytest.raises(ValueError):
         power_return.judge_return(time, supply, supply, run.losses[0], 1.85)
+
+
+def test_dips_chain_twelve_stops_in_each_of_two_runs():
+    runs = power_return.dip_runs()
+    assert [run.losses[0].fall for run in runs] == [1e-6, 10e-6]
+    for run in runs:
+        assert len(run.corners) == 3 + 12 * 4
+        assert [(loss.level, loss.off) for loss in run.losses[:4]] == [(0.3, 1e-6), (0.3, 20e-6), (0.3, 70e-6),
+                                                                        (0.4, 1e-6)]
+        times = [moment for moment, _ in run.corners]
+        levels = [level for _, level in run.corners]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        for loss in run.losses:
+            assert np.interp(loss.back, times, levels) == pytest.approx(loss.level)
+            assert np.interp(loss.back + loss.rise, times, levels) == pytest.approx(power_return.TOP)
+            assert (power_return.TOP - loss.level) / loss.rise == pytest.approx(0.18e6)
+            assert loss.end - loss.back - loss.rise == pytest.approx(250e-6)
+
+
+def test_a_dip_judges_only_its_own_return():
+    run = power_return.dip_runs()[0]
+    time, supply = sampled(run)
+    loss = run.losses[5]
+    crossed = loss.back + loss.rise * (RISING - loss.level) / (power_return.TOP - loss.level)
+    release = crossed + 60e-6
+    reset = reset_released_at(time, supply, [(0.0, loss.start), (release, run.stop)])
+    judged = power_return.judge_return(time, supply, reset, loss, RISING)
+    assert judged.held_pct == 0.0
+    assert judged.release_us == pytest.approx(60.0, abs=0.2)
