@@ -84,20 +84,32 @@ kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). 
 its current while the supply stays up raises absent, which asserts rst_n and kicks the core back
 (collapse_fall).
 
-The start-up delay runs again only after its capacitor has been emptied. Two things empty it. A
-brown-out that keeps the supply below the supply-low trip until halt rises empties it through the
-clear transistor, as does a core that loses its current. A supply removed faster than that, down to
-0 V, empties it through the delay's own charging transistor. The compensation capacitor carries
-pbias below ground with the falling supply, and the charging transistor returns the capacitor's
-charge into it. A pfet gated by pbias does the same for the charge left on rst_n. The return then
-runs like a cold power-up, with reset held up to the rising threshold and released once the delay
-has run out again (power_return_held, power_return_release). A shorter dip that neither trips the
-supply-low sense nor removes the supply can leave the capacitor charged, so the recovery after it
-releases reset on the comparator alone.
+The start-up delay runs again only after its capacitor has been emptied, and three paths empty
+it. A brown-out that keeps the supply below the supply-low trip until halt rises empties it
+through the clear transistor, as does a core that loses its current. A fast fall empties it
+through the supply-collapse sense, wherever the fall stops. The sense's node peak, on an n-well
+of its own, keeps the supply's last high level. Once the supply falls more than a pfet threshold
+below peak, collapse rises to peak, and with peak's gate drive it empties the capacitor and pulls
+rst_n low, at supply levels where the senses can no longer switch. collapse stays up while the
+supply stays low and on the way back, until the supply comes within a pfet threshold of peak
+again, and a tenth of an nbias unit then pulls it down. A supply removed to 0 V also empties the
+capacitor through the delay's own charging transistor: the compensation capacitor carries pbias
+below ground with the falling supply, and the charging transistor returns the capacitor's charge
+into it. A pfet gated by pbias does the same for the charge on rst_n. The return after any of
+these runs like a cold power-up, with reset held up to the rising threshold and released once the
+delay has run out again (power_return_held and power_return_release after a fall to 0 V,
+power_dip_held and power_dip_release after falls that stop at 0.3 to 0.6 V).
 
-rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps and the
-power-return rows on a supply brought back after a loss, at every corner. Below 0.7 V it is not
-judged.
+A brown-out at 1 V/ms does not raise collapse, because peak follows a supply that falls that
+slowly; it trips the supply-low sense instead. A fast dip that stays within a pfet threshold of
+peak and ends before the supply-low sense trips leaves the capacitor charged. If it is shorter
+than the deglitch filter, rst_n stays released through it; if it is longer, the comparator
+asserts rst_n and holds it on the way back up to the rising threshold, and the delay does not run
+again.
+
+rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps, the
+power-return rows on a supply brought back from 0 V and the dip rows on a supply brought back from
+0.3 to 0.6 V, at every corner. Below 0.7 V it is not judged.
 
 .. figure:: monitor_tt.png
 
@@ -291,7 +303,7 @@ block extracted.
 | sentil_comparator | 135.5 x 30.8  | 4,165      | input pair and mirror load ABBA, with        |
 |                   |               |            | dummies                                      |
 +-------------------+---------------+------------+----------------------------------------------+
-| sentil_driver     | 92.5 x 23.1   | 2,138      | none; plain rows, the delay and filter       |
+| sentil_driver     | 111.4 x 23.1  | 2,576      | none; plain rows, the delay and filter       |
 |                   |               |            | capacitors beside them                       |
 +-------------------+---------------+------------+----------------------------------------------+
 
@@ -317,9 +329,10 @@ block extracted.
 
 .. figure:: sentil_driver_layout.png
 
-   sentil_driver, 92.5 × 23.1 um: the five stacked supply-low nfets at the left, the sense,
-   delay, deglitch and output devices in one nfet and one pfet row, the filter capacitor in a gap
-   of the nfet row and the delay capacitor at the right.
+   sentil_driver, 111.4 × 23.1 um: the five stacked supply-low nfets at the left, the sense,
+   delay, deglitch and output devices in one nfet and one pfet row, the supply-collapse sense at
+   the right end of both rows with its two pfets on the peak well, the filter capacitor in a gap
+   of the nfet row and the delay capacitor at the right, over peak's gate capacitor.
 
 The pictures come from ``python3 layout/plot_layout.py``.
 

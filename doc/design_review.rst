@@ -443,3 +443,8 @@ review.
      - A supply removed in 1 to 10 us left 0.48 V on the capacitor, and rst_n followed VDD back
        from 0.7 V.
      - power_return_held, power_return_release
+   * - Supply-collapse sense: peak on its own well, xmp_collapse, xmn_flush on the delay
+       capacitor, xmn_out_d on rst_n
+     - A fast fall that stopped at 0.3 to 0.6 V left the capacitor near that level, and rst_n
+       followed VDD back from 0.7 V.
+     - power_dip_held, power_dip_release

@@ -190,6 +190,40 @@ Reset released on the return from a fast power loss
    20.9 nA at tt below the threshold, against 0.5 to 5.3 nA in the record of 2026-12-23 (the
    driver before the repair, from its schematic), and 5.2 to 5.7 nA once released, as then.
 
+Reset released on the return from a fast fall that stops above 0 V
+   A core rail that loses its source often falls fast only to where its load stops drawing
+   current. From the released state, a supply dropped in 1 or 10 us to 0.3 to 0.6 V and brought
+   back at 0.18 V/us let rst_n follow VDD from 0.7 V, 99.87 to 99.92% of VDD at tt over five
+   samples (monitor bench, ``signoff sim`` at tt, driver as landed). The repair of the fast power
+   loss empties the delay capacitor only through pbias below ground, which needs the supply at
+   0 V; after a stop at 0.3 to 0.6 V pbias sat between -0.08 and +0.1 V, xmp_charge could take the
+   capacitor down only to about the level where the supply stopped, and the detector read that
+   charge as a delay that had run out. The senses cannot switch at that level, so halt stays low
+   for about 20 us. Stays of 70 us held, because halt had risen by then. No bench stopped a fast
+   fall between 0.2 and 0.7 V.
+
+   The driver now has a supply-collapse sense. peak, a node on a well of its own, is charged
+   through an lvt diode and keeps the supply's last high level. xmp_collapse, gated by vdd, lifts
+   collapse to peak once the supply falls more than a pfet threshold below it; xmn_flush then
+   empties the delay capacitor and xmn_out_d pulls rst_n low, both with peak's gate drive. The
+   first cut took four turns, each seen in a run:
+
+   - With a full nbias unit pulling collapse down, peak lost 7 to 15 nA while the core still ran
+     at the stop level, and at ff_hot collapse fell about 10 us into the stay, before halt had
+     risen (dev decks on the schematic driver). A tenth of a unit (w = 0.42, l = 8) and a 4 x 6 um
+     gate capacitor of about 200 fF keep it up; the gate capacitor lies under the delay capacitor,
+     where a MIM of the same value would have widened the block.
+   - On the extracted driver, ``signoff sim`` of the monitor at ss_cold still read up to 56% of
+     VDD in two of the five samples. rst_n followed the falling supply to about 0.85 V before
+     waiting's pull-down came on, and once the supply was at 0.3 V the pull-downs had no gate
+     drive left, so rst_n kept 0.35 V into the return. xmn_out_d, gated by collapse, was added
+     for this.
+   - A dev deck at fs, 70 C never released reset after a dip: collapse stayed at 1.67 V, because
+     the w = 0.42, l = 1 lvt pfet leaks 2.8 nA with peak 20 mV under the supply, more than the
+     pull-down. A normal-Vth pfet instead let collapse fall at sf, 0 C 17 us into a stop at 0.6 V,
+     once peak had drained to 1.4 V, 3 us before halt rose.
+   - xmp_collapse is now lvt with l = 8, which leaks 0.11 nA at fs, 70 C.
+
 Layout
 ------
 

@@ -38,7 +38,7 @@ The pictures are made with
 +-------------------+---------------+------------+---------------------------+
 | sentil_comparator | 135.5 x 30.8  | 4,165      | hysteresis                |
 +-------------------+---------------+------------+---------------------------+
-| sentil_driver     | 92.5 x 23.1   | 2,138      | ramp_release              |
+| sentil_driver     | 111.4 x 23.1  | 2,576      | ramp_release              |
 +-------------------+---------------+------------+---------------------------+
 | sentil (macro)    | 264.8 x 179.0 | 47,409     | monitor_corners           |
 +-------------------+---------------+------------+---------------------------+
@@ -563,16 +563,23 @@ table, rows and track lists at the top of the script.
 
 .. image:: sentil_driver_layout.png
 
-The block is 92.5 um wide and 23.1 um high (2,138 um²). From the bottom up we
+The block is 111.4 um wide and 23.1 um high (2,576 um²). From the bottom up we
 have the substrate tie under the vss rail, the nfet row, a channel of four met2
-tracks, a channel of seven, the pfet row in one n-well, and the well tie under
+tracks, a channel of seven, the pfet row in its n-well, and the well tie under
 the vdd rail. The supply-low chain, five nfets of l = 20 um in series, would
 take 105 um as a row, so we stack it in five rows at the left end of the nfet
 row, 20.6 um wide and 8.7 um high, with the nfet channel's lower tracks passing
 over it. The delay capacitor stands right of the rows and the filter capacitor
-sits in a gap of the nfet row under xmp_filter_source. The pfet row sets the
-width: its output group, xmp_keep to xmp_out_c, starts far enough right that
-the nfet row keeps that gap below it.
+sits in a gap of the nfet row under xmp_filter_source. The pfet row's output
+group, xmp_keep to xmp_out_c, starts far enough right that the nfet row keeps
+that gap below it.
+
+The supply-collapse sense ends both rows. xmp_peak and xmp_collapse stand on a
+second n-well, which is the node peak, 3.4 um right of the output pfets, so the
+two wells keep their 1.27 um apart. The well's tie sits over xmp_peak's drain
+and shares its strap. xmn_out_d, xmn_flush and xmn_collapse end the nfet row
+below it. xmn_peak, the 4 x 6 um gate capacitor on peak, lies under the delay
+capacitor, the one device under a MIM in the block.
 
 Rows
 ~~~~
@@ -596,12 +603,14 @@ schematic's, about 0.1 fF more on each of those nodes in the extraction.
 +===========+================================================================================+
 | pfet row  | xmp_low, xmp_charge, xmp_bias, xmp_bias_present, xmp_bias_absent, xmp_bias_ok, |
 |           | xmp_supply_ok, xmp_halt_b, xmp_halt_a, xmp_waiting, xmp_hold_n, xmp_hold,      |
-|           | xmp_keep, xmp_filter_source, xmp_filter, xmp_out_a, xmp_out_b, xmp_out_c       |
+|           | xmp_keep, xmp_filter_source, xmp_filter, xmp_out_a, xmp_out_b, xmp_out_c;      |
+|           | on the peak well, xmp_peak, xmp_collapse                                       |
 +-----------+--------------------------------------------------------------------------------+
 | nfet row  | the chain xmn_low_1 to xmn_low_5, xmn_bias_a, xmn_bias_b, xmn_bias_present,    |
 |           | xmn_bias_absent, xmn_bias_ok, xmn_supply_ok, xmn_halt_b, xmn_halt_a,           |
 |           | xmn_clear, xmn_waiting, xmn_hold_n, xmn_hold, xcfilter, xmn_filter_sink,       |
-|           | xmn_filter, xmn_out_a, xmn_out_b, xmn_out_c                                    |
+|           | xmn_filter, xmn_out_a, xmn_out_b, xmn_out_c, xmn_out_d, xmn_flush,             |
+|           | xmn_collapse; under the delay capacitor, xmn_peak                              |
 +-----------+--------------------------------------------------------------------------------+
 
 The bias-present sense stands as one column: xmp_bias, xmp_bias_present and
@@ -626,9 +635,11 @@ track in its row's channel, and each rail source goes straight to its rail.
 Nets used by both rows cross between the channels on met1 links, placed near
 the middle of their devices at a column that no strap uses, as in the core.
 Most nets are short, so nets whose spans do not overlap share a track end to
-end, and the script stops with an error if two of them come within 1 um. Each
-channel carries 17 nets, the pfet row's counting a vdd shield, on 4 and 7
-tracks.
+end, and the script stops with an error if two of them come within 1 um. The
+nfet channel is full at the right end, so xmn_out_d, xmn_flush and xmn_collapse
+take their straps past it to the pfet channel, as does xmn_peak, and nbias reaches that channel on a link
+beside xmn_filter_sink's gate. The nfet channel carries 17 nets on 4 tracks,
+and the pfet channel 20, counting a vdd shield, on 7.
 
 +-------------+----------------------------------------------------------------------+
 | Channel     | Tracks, from the row outwards; nets on one track left to right       |
@@ -637,9 +648,9 @@ tracks.
 |             | r1n, supply_low, halt; bias_sense, supply_ok, waiting;               |
 |             | bias_absent, hold_n, cmp_slow                                        |
 +-------------+----------------------------------------------------------------------+
-| pfet row    | pbias, cmp; startbias, vdd shield; supply_low, waiting; halt; delay; |
-|             | bias_sense, bias_present, bias_ok, hold_n, cmp_slow;                 |
-|             | bias_absent, supply_ok, hold, rst_n                                  |
+| pfet row    | pbias, cmp; startbias, vdd shield, nbias; supply_low, waiting, peak; |
+|             | halt, collapse; delay; bias_sense, bias_present, bias_ok, hold_n,    |
+|             | cmp_slow; bias_absent, supply_ok, hold, rst_n                        |
 +-------------+----------------------------------------------------------------------+
 
 pbias sets the core's currents, and the comparator's section shows how little

@@ -5,8 +5,9 @@ import argparse
 from pathlib import Path
 from statistics import median
 
-from primitives import (HEAD_GAP, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, SOURCE_DRAIN, STRAP, TRACK,
-                        TRACK_PITCH, UNIT_GAP, VIA, VIA1, VIA2, VIA3, VIA_UPPER, Channel, Drawing, free_x, total)
+from primitives import (HEAD_GAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, SOURCE_DRAIN,
+                        STRAP, TAP, TRACK, TRACK_PITCH, UNIT_GAP, VIA, VIA1, VIA2, VIA3, VIA_UPPER, Channel,
+                        Drawing, free_x, total)
 
 # devices: model, w, l, drain, gate, source (um)
 # Source and drain are swapped against the schematic where that puts a series node next to its
@@ -64,6 +65,14 @@ DEVICES = {
     "n_out_b": ("nfet_01v8_lvt", 0.42, 0.15, "rst_n", "waiting", "vss"),
     "n_out_c": ("nfet_01v8_lvt", 0.42, 0.15, "rst_n", "cmp_slow", "vss"),
     "p_keep": ("pfet_01v8_lvt", 1.0, 4.0, "rst_n", "pbias", "vdd"),
+
+    # supply collapse; the two pfets stand on a well of their own, which is peak
+    "p_peak": ("pfet_01v8_lvt", 0.42, 1.0, "peak", "peak", "vdd"),
+    "p_collapse": ("pfet_01v8_lvt", 0.42, 8.0, "collapse", "vdd", "peak"),
+    "n_collapse": ("nfet_01v8", 0.42, 8.0, "collapse", "nbias", "vss"),
+    "n_flush": ("nfet_01v8", 0.42, 1.0, "delay", "collapse", "vss"),
+    "n_out_d": ("nfet_01v8_lvt", 0.42, 0.15, "rst_n", "collapse", "vss"),
+    "n_peak": ("nfet_01v8", 4.0, 6.0, "vss", "peak", "vss"),
 }
 
 # MIM capacitors: w, l (um); top plate delay and cmp_slow, bottom plate vss
@@ -78,9 +87,18 @@ CAPACITORS = {
 P_ROW = ["p_low", "p_charge", "p_bias", "p_bias_present", "p_bias_absent", "p_bias_ok", "p_supply_ok",
          "p_halt_b", "p_halt_a", "p_waiting", "p_hold_n", "p_hold"]
 P_ROW_OUTPUT = ["p_keep", "p_filter_source", "p_filter", "p_out_a", "p_out_b", "p_out_c"]
+P_ROW_PEAK = ["p_peak", "p_collapse"]
 N_ROW = ["n_bias", "n_bias", "n_bias_present", "n_bias_absent", "n_bias_ok", "n_supply_ok", "n_halt_b",
          "n_halt_a", "n_clear", "n_waiting", "n_hold_n", "n_hold"]
 N_ROW_OUTPUT = ["n_filter_sink", "n_filter", "n_out_a", "n_out_b", "n_out_c"]
+
+# n_out_d, n_flush and n_collapse end the nfet row under the peak well, with their straps up on
+# the pfet channel, since the nfet channel is full there. n_peak, the gate capacitor on peak, lies
+# under the delay capacitor.
+
+# from the end of the output pfets to the peak well's first device: both wells' 1 um margins and
+# the 1.27 um between wells of different nets
+PEAK_WELL_GAP = 3.4
 
 # room for the filter capacitor between the two groups of the nfet row
 FILTER_GAP = 4.84
@@ -98,7 +116,7 @@ JOINED_N = ["filter_down", "halt_m"]
 # switching net runs along it.
 CHANNEL_N = ["vlow bias_present bias_ok delay hold nbias cmp rst_n", "r1n supply_low halt",
              "bias_sense supply_ok waiting", "bias_absent hold_n cmp_slow"]
-CHANNEL_P = ["pbias cmp", "startbias vdd", "supply_low waiting", "halt", "delay",
+CHANNEL_P = ["pbias cmp", "startbias vdd nbias", "supply_low waiting peak", "halt collapse", "delay",
              "bias_sense bias_present bias_ok hold_n cmp_slow", "bias_absent supply_ok hold rst_n"]
 
 # ports inside the block, on the named channel's track
@@ -194,15 +212,20 @@ def build(path):
     routes_p = Routes([channel_p], {net: p_y + (0.5 if net.startswith("out") else 0.21) for net in JOINED_P})
     p_row = place(drawing, P_ROW, 0.0, p_y, False, vdd_y, routes_p)
 
-    # The output group sets the right end of both rows, so it starts far enough right that the
-    # nfet row keeps the filter capacitor's gap below it.
+    # The output groups of both rows end together, so the pfets' group starts far enough right that
+    # the nfet row keeps the filter capacitor's gap below it.
     n_end = device_width(CHAIN[0]) + total(UNIT_GAP + device_width(name) for name in N_ROW)
     n_output = total(UNIT_GAP + device_width(name) for name in N_ROW_OUTPUT)
     p_output = total(UNIT_GAP + device_width(name) for name in P_ROW_OUTPUT)
     output_start = max(p_row[-1][2] + UNIT_GAP, n_end + FILTER_GAP + n_output - p_output)
     p_row += place(drawing, P_ROW_OUTPUT, output_start, p_y, False, vdd_y, routes_p)
     p_extent = drawing.implants(p_row, PSDM)
-    rows_right = p_extent[2]
+    output_right = p_extent[2]
+
+    # peak well right of the output pfets
+    peak_row = place(drawing, P_ROW_PEAK, output_right + PEAK_WELL_GAP, p_y, False, vdd_y, routes_p)
+    peak_extent = drawing.implants(peak_row, PSDM)
+    peak_tap(drawing, peak_row[0], p_y)
 
     # vdd shield beside pbias, tied to p_filter_source's source
     tie_x = p_row[(P_ROW + P_ROW_OUTPUT).index("p_filter_source")][0] + 0.06 + 0.085
@@ -227,16 +250,26 @@ def build(path):
     # nfet row right of the chain, its output end under the output pfets
     routes_n = Routes([channel_n], {net: n_y + 0.21 for net in JOINED_N})
     n_row = place(drawing, N_ROW, chain[0][2] + UNIT_GAP, n_y, True, vss_y, routes_n)
-    output_x = rows_right - total(device_width(name) + UNIT_GAP for name in N_ROW_OUTPUT) + UNIT_GAP
+    output_x = output_right - total(device_width(name) + UNIT_GAP for name in N_ROW_OUTPUT) + UNIT_GAP
     gap = n_row[-1][2], output_x
     n_row += place(drawing, N_ROW_OUTPUT, output_x, n_y, True, vss_y, routes_n)
+    # n_collapse's gate strap rises past the peak well's straps to nbias's track, so its gate lies
+    # right of the well's last device.
+    routes_flush = Routes([channel_p], {}, beyond=True)
+    n_row += place(drawing, ["n_out_d", "n_flush"], n_row[-1][2] + UNIT_GAP, n_y, True, vss_y, routes_flush)
+    collapse_x = max(n_row[-1][2] + UNIT_GAP, peak_row[-1][2] + 0.6 - SOURCE_DRAIN - DEVICES["n_collapse"][2] / 2)
+    n_row += place(drawing, ["n_collapse"], collapse_x, n_y, True, vss_y, routes_flush)
     n_extent = drawing.implants(n_row, NSDM)
+    rows_right = max(n_extent[2], peak_extent[2])
     rect(NSDM, chain_extent[2], n_extent[1] - 0.125, n_extent[0], n_extent[3] + 0.125)
 
     # links between the channels, near the middle of their devices, where neither channel has a strap
+    # nbias links beside the filter sink's gate, its one strap on the nfet channel, whose track
+    # carries cmp and rst_n further right.
     for net in sorted(set(channel_n.span) & set(channel_p.span)):
         ends = [x for channel in (channel_n, channel_p) for x in channel.span[net]]
-        x = free_x(median(ends), (channel_n, channel_p))
+        target = channel_n.span[net][0] if net == "nbias" else median(ends)
+        x = free_x(target, (channel_n, channel_p))
         channel_n.connect(net, x)
         channel_p.connect(net, x)
         rect(MET1, x - STRAP / 2, channel_n.edge(net, True), x + STRAP / 2, channel_p.edge(net, True))
@@ -245,8 +278,9 @@ def build(path):
     cap_x = rows_right + 2.6
     right = cap_x + CAPACITORS["delay"][0] + 0.3
     drawing.tap_strip(0.0, right - 0.5, vss_y, PSDM, "vss", right)
-    drawing.tap_strip(0.0, rows_right, vdd_y, NSDM, "vdd", rows_right + 0.5)
-    rect(NWELL, -1.0, p_extent[1] - 0.5, rows_right + 1.0, vdd_y + 0.9)
+    drawing.tap_strip(0.0, output_right, vdd_y, NSDM, "vdd", rows_right + 0.5)
+    rect(NWELL, -1.0, p_extent[1] - 0.5, output_right + 1.0, vdd_y + 0.9)
+    rect(NWELL, peak_extent[0] - 1.0, p_extent[1] - 0.5, peak_extent[2] + 1.0, vdd_y + 0.9)
 
     # filter capacitor in the gap of the nfet row, its top plate up onto cmp_slow's track
     size = CAPACITORS["filter"]
@@ -269,6 +303,11 @@ def build(path):
     channel_p.reach("delay", land_x)
     plate_down(drawing, cdelay, vss_y)
 
+    # gate capacitor on peak under the delay capacitor, its gate strap up to peak's track
+    routes_peak = Routes([channel_p], {}, beyond=True)
+    n_peak = place(drawing, ["n_peak"], cap_x + 2.0, n_y, True, vss_y, routes_peak)
+    drawing.implants(n_peak, NSDM)
+
     # ports: rails and the tracks that reach the left edge, then the inner ones
     edge_x = -1.0
     for net, channel in (("vlow", channel_n), ("r1n", channel_n), ("pbias", channel_p),
@@ -289,6 +328,18 @@ def build(path):
         check_tracks(channel)
         channel.draw()
     drawing.write(path)
+
+
+def peak_tap(drawing, device, row_y):
+    """The peak well's tie, over the drain of its diode, on the drain's strap down to peak's track."""
+    x = device[2] - 0.06 - 0.085
+    y = row_y + 1.4
+    drawing.rect(TAP, x - 0.3, y - 0.265, x + 0.3, y + 0.265)
+    drawing.rect(NSDM, x - 0.425, y - 0.39, x + 0.425, y + 0.39)
+    drawing.square(LICON, x, y, 0.17)
+    drawing.square(MCON, x, y, 0.17)
+    drawing.rect(LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    drawing.rect(MET1, x - STRAP / 2, row_y, x + STRAP / 2, y + 0.23)
 
 
 def landing(drawing, x, y):

@@ -48,15 +48,34 @@ xmn_halt_a halt supply_ok halt_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 
 xmn_halt_b halt_m bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up delay, one pbias unit straight into the delay capacitor
-* xmn_clear empties the capacitor whenever halt rises and holds it empty against the unit. With no
-* switch between them, the unit also empties it when the supply is removed too fast for halt to
-* rise. The compensation capacitor carries pbias below ground with the falling supply, and the unit
-* returns the capacitor's charge into it. A short dip that neither trips the supply-low sense nor
-* removes the supply leaves the capacitor charged, and the recovery then releases reset on the
-* comparator alone.
+* The capacitor is emptied whenever the supply falls far or fast, and the delay then reruns on
+* the way back: xmn_clear empties it while halt is high, xmn_flush while collapse is high, and
+* xmp_charge returns its charge into a supply removed to 0 V, whose fall carries pbias below ground
+* through the compensation capacitor. A fast dip that stays within a pfet threshold of peak and
+* ends before the supply-low sense trips leaves it charged, and the delay does not rerun; the
+* comparator then holds rst_n on the way back if the dip outlasted the deglitch filter.
 xmp_charge delay pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_clear delay halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* supply collapse
+* peak holds the supply's last high level on a well of its own. When the supply falls more than
+* a pfet threshold below it, collapse rises to peak, xmn_flush empties the delay capacitor and
+* xmn_out_d pulls rst_n low, with peak's gate drive, at supply levels where the senses can no
+* longer switch. peak and collapse stay up for the 20 us or so that halt takes to rise at such a
+* level, and longer.
+xmp_peak peak peak vdd peak sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_peak vss peak vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_flush delay collapse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* lvt, because a normal-Vth pfet let collapse fall at sf, 0 C, 17 us into a stop at 0.6 V, before
+* halt rose. Long, because with peak a few tens of millivolts under the supply an l = 1 lvt pfet
+* leaks 2.8 nA at fs, 70 C, more than the pull-down of collapse, and this one 0.11 nA.
+xmp_collapse collapse vdd peak peak sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* A tenth of an nbias unit pulls collapse down within a few microseconds of the supply's return. It
+* is that small because it also draws on peak's 200 fF while the supply is low and the core runs.
+xmn_collapse collapse nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * delay detector
 * The pfet is short and wide so that waiting follows a returning supply from about 0.6 V at ss_cold,
@@ -86,6 +105,11 @@ xmp_out_c rst_n cmp_slow out_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xmn_out_a rst_n halt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_out_b rst_n waiting vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_out_c rst_n cmp_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* rst_n low while collapse is high
+* A supply falling in a microsecond leaves rst_n charged at ss_cold once the supply is too low for
+* waiting to drive the other pull-downs, so this one takes its gate drive from peak.
+xmn_out_d rst_n collapse vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * rst_n return to the supply
 * A power loss leaves 0.4 to 0.5 V on rst_n, which at ss_cold is over 30% of VDD when the supply

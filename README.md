@@ -141,8 +141,8 @@ The divider is over its plan because the trimmed string is 75 units of 232 kΩ a
 the mirrored pull-up that its two M1 units sink while the core runs.
 
 supply_low_trip, dead_start, cold_start, collapse_fall, collapse_report, ripple_lowest,
-power_return_held, power_return_release, untrimmed_centre and model_spread are the project's own
-rows, in signoff/sentil.toml. dead_start
+power_return_held, power_return_release, power_dip_held, power_dip_release, untrimmed_centre and
+model_spread are the project's own rows, in signoff/sentil.toml. dead_start
 starts the core from no current at all at a steady supply, and cold_start times the reference's
 settling after a cold 10 us ramp on the part as placed, without the R1 ammeter of ref_startup. collapse_fall empties the core for 5 us from 10 us before the
 part's own crossing on the 1 V/ms fall, and collapse_report holds the time from that collapse to
@@ -150,16 +150,20 @@ reset asserted to 10 us. ripple_lowest holds the lowest rst_n under ripple to 70
 power_return_held and power_return_release remove the supply from the released part in 1 us and
 in 10 us, leave it off for 1 to 300 us and bring it back in 10 us: rst_n must stay under 30% of
 VDD from 0.7 V up to the rising threshold and be released within 200 us of it.
+power_dip_held and power_dip_release hold the same two limits after a supply dropped in 1 us and in
+10 us to 0.3, 0.4, 0.5 and 0.6 V, left there 1, 20 and 70 us and brought back at 0.18 V/us, the
+slope of the 10 us ramp.
 model_spread compares the model's VREF spread with a 128-seed run of the core on transistors, at
 tt only, in the model_samples bench, whose samples take about 45 minutes. The monitor bench runs
-the power returns on the part that it has trimmed for its brown-outs, so the two share one trim
-search.
+the power returns and the dips on the part that it has trimmed for its brown-outs, so all three
+share one trim search.
 
-The macro's configuration, signoff/sentil_macro.toml, runs the locked monitor_corners and eight of
+The macro's configuration, signoff/sentil_macro.toml, runs the locked monitor_corners and ten of
 those rows again on the flat extraction of the whole macro: ramp_10us_release, reset_delay,
-collapse_fall, collapse_report, cold_start, dead_start, power_return_held and
-power_return_release, the figures that wiring between blocks moves most. The power-return rows
-run there on nominal devices, without the whole monitor's five samples. The datasheet sets each
+collapse_fall, collapse_report, cold_start, dead_start, power_return_held, power_return_release,
+power_dip_held and power_dip_release, the figures that wiring between blocks moves most. The
+power-return and dip rows run there on nominal devices, without the whole monitor's five
+samples. The datasheet sets each
 beside the same row of the whole monitor.
 
 ## Views
