@@ -84,28 +84,29 @@ kicks, so 100 mV of 1 MHz ripple on 1.76 V causes no toggle (ripple_no_toggle). 
 its current while the supply stays up raises absent, which asserts rst_n and kicks the core back
 (collapse_fall).
 
-The start-up delay runs again only after its capacitor has been emptied, and three paths empty
-it. A brown-out that keeps the supply below the supply-low trip until halt rises empties it
-through the clear transistor, as does a core that loses its current. A fast fall empties it
-through the supply-collapse sense, wherever the fall stops. The sense's node peak, on an n-well
-of its own, keeps the supply's last high level. Once the supply falls more than a pfet threshold
-below peak, collapse rises to peak, and with peak's gate drive it empties the capacitor and pulls
-rst_n low, at supply levels where the senses can no longer switch. collapse stays up while the
-supply stays low and on the way back, until the supply comes within a pfet threshold of peak
-again, and a tenth of an nbias unit then pulls it down. A supply removed to 0 V also empties the
-capacitor through the delay's own charging transistor: the compensation capacitor carries pbias
-below ground with the falling supply, and the charging transistor returns the capacitor's charge
-into it. A pfet gated by pbias does the same for the charge on rst_n. The return after any of
-these runs like a cold power-up, with reset held up to the rising threshold and released once the
-delay has run out again (power_return_held and power_return_release after a fall to 0 V,
-power_dip_held and power_dip_release after falls that stop at 0.3 to 0.6 V).
+The start-up delay runs again only after its capacitor has been emptied, and three paths empty it.
+A brown-out that keeps the supply below the supply-low trip until halt rises empties it through the
+clear transistor, as does a core that loses its current. A fast fall empties it through the
+supply-collapse sense, wherever the fall stops. The sense's node peak, on an n-well of its own,
+keeps the supply's last high level. Once the supply falls more than a pfet threshold below peak,
+collapse rises to peak, and with peak's gate drive it empties the capacitor and pulls rst_n low, at
+supply levels where the senses can no longer switch. collapse stays up while the supply stays low,
+for the 20 us or so that halt takes to rise there and longer, and on the way back until the supply
+comes within a pfet threshold of peak again; a tenth of an nbias unit then pulls it down. A supply
+removed to 0 V also empties the capacitor through the delay's own charging transistor: the
+compensation capacitor carries pbias below ground with the falling supply, and the charging
+transistor returns the capacitor's charge into it. A pfet gated by pbias does the same for the
+charge on rst_n. The return after any of these runs like a cold power-up, with reset held up to the
+rising threshold and released once the delay has run out again (power_return_held and
+power_return_release after a fall to 0 V, power_dip_held and power_dip_release after falls that
+stop at 0.3 to 0.6 V).
 
-A brown-out at 1 V/ms does not raise collapse, because peak follows a supply that falls that
-slowly; it trips the supply-low sense instead. A fast dip that stays within a pfet threshold of
-peak and ends before the supply-low sense trips leaves the capacitor charged. If it is shorter
-than the deglitch filter, rst_n stays released through it; if it is longer, the comparator
-asserts rst_n and holds it on the way back up to the rising threshold, and the delay does not run
-again.
+A brown-out at 1 V/ms does not raise collapse, because peak then drains through collapse's
+pull-down and stays within a pfet threshold of the supply; it trips the supply-low sense instead. A
+fast dip that stays within a pfet threshold of peak and ends before the supply-low sense trips
+leaves the capacitor charged, and the delay does not run again. If the dip is shorter than the
+deglitch filter, rst_n stays released through it; if it is longer, the comparator asserts rst_n and
+holds it on the way back up to the rising threshold.
 
 rst_n is specified from 0.7 V up, where the ramp rows judge it on both cold ramps, the
 power-return rows on a supply brought back from 0 V and the dip rows on a supply brought back from
@@ -114,14 +115,15 @@ power-return rows on a supply brought back from 0 V and the dip rows on a supply
 .. figure:: monitor_tt.png
 
    Cold power-up and brown-outs to 1.4, 1.0 and 0.5 V at tt after the 27 C trim (monitor bench,
-   five blocks extracted, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
+   five blocks extracted, clean-clone CI of 620039f, 2026-12-25; ``make plots``).
 
 .. figure:: power_return.png
 
-   Power returns of the part with the highest rst_n on the way back, ss_cold sample 2: four
-   losses with a 1 us fall, and the return after the 1 us one, where rst_n reads 42 mV, 6.0% of
-   VDD, as the supply passes 0.7 V and is pulled to ground a few microseconds later. The dashed line is the part's rising threshold (monitor
-   bench, five blocks extracted, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
+   Power returns of the part with the highest rst_n on the way back, ss_cold sample 4: four
+   losses with a 10 us fall, and the return after the 1 us one. rst_n is pulled to ground as the
+   falling supply passes about 0.85 V, when collapse rises, and reads at most 0.053% of VDD on the
+   way back. The dashed line is the part's rising threshold (monitor bench, five blocks extracted,
+   clean-clone CI of 620039f, 2026-12-25; ``make plots``).
 
 .. figure:: iq_supply.png
 
@@ -195,7 +197,7 @@ the one the model runs over 10,000 mismatch draws per corner (``make trim-yield`
 run of 2026-12-23 from the parameters of that day's sign-off run). The model's reference spread now
 agrees with transistors: its draws give a VREF sigma at 27 C of 11.4 to 11.6 mV, against 10.6 to
 10.8 mV over a 32-seed run of the core on transistors, a ratio of 1.07 at each corner (model_spread,
-1.071 over 128 seeds in the clean-clone CI of f643b56, which draws with other seeds). No draw had
+1.071 over 128 seeds in the clean-clone CI of 620039f, which draws with other seeds). No draw had
 its code-16 rising threshold above 1.98 V, so every draw could start; the highest was 1.9502 V at ff_hot. At tt and ff_hot every draw met 1.5795 to 1.6605 V at 0
 and 70 C after the trim at 27 C. At ss_cold 9,999 of 10,000 did: four draws found 1.62 V above
 their code-0 threshold, and one of them, draw 3076, read 1.5769 V at 0 C, under the lower limit.
@@ -221,7 +223,7 @@ the trim range is nearer there. Codes 0 to 27 were chosen, most often 14 at tt, 
 .. figure:: threshold_trimmed.png
 
    Trimmed falling threshold at 0 and 70 C on transistors, 10 mismatch samples per corner, five
-   blocks extracted (trim bench, clean-clone CI of f643b56, 2026-12-25; ``make plots``).
+   blocks extracted (trim bench, clean-clone CI of 620039f, 2026-12-25; ``make plots``).
 
 Threshold model
 ---------------
@@ -449,13 +451,16 @@ What is not simulated or only estimated
 - The whole-monitor rows take the wiring between blocks as an estimated 20 fF on each net. Only the
   macro's rows, listed above, run on the real wiring.
 - The comparator's kick on VREF when its hold falls sits at the edge of ref_startup's 1% band.
-  With the five blocks extracted and the top level from its schematic it peaks at 1.01% at
-  ff_hot, so ref_startup and cold_start there read the release time, about 77 us, and not the
-  start-up. On the macro's flat extraction it stays under the band and cold_start reads 22.6 us
-  (doc/failures.rst). Both are inside the 100 us limit.
+  With the five blocks extracted and the top level from its schematic it peaked at 1.01% at
+  ff_hot before the supply-collapse sense was added, and ref_startup and cold_start there read
+  the release time, about 77 us (doc/failures.rst). In the clean-clone CI of 620039f both read
+  31.1 us there, the start-up itself, so the kick stayed under the band in that run; its peak was
+  not measured again. On the macro's flat extraction cold_start reads 23.0 us at ff_hot.
 - While reset is held, xmp_keep's current flows into the held rst_n, and below the supply-low
   trip xmp_charge's unit flows through xmn_clear as well, which holds the delay capacitor empty.
   The driver then draws 14.8 to 20.9 nA at tt and 24.3 to 42.6 nA at ff_hot, against 5.2 to
   5.7 nA and 16.1 to 17.7 nA once released (doc/iq_supply.rst, run of 2026-12-25). Released at ff_hot, that is over the
   10 nA planned for start-up and driver at that corner, though inside the total budget, and it is
-  not further explained here.
+  not further explained here. That record was made before the supply-collapse sense was added. At
+  a steady supply the sense carries leakage only, since collapse sits at 0 V, and the iq rows
+  above include it.

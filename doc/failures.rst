@@ -224,6 +224,14 @@ Reset released on the return from a fast fall that stops above 0 V
      once peak had drained to 1.4 V, 3 us before halt rose.
    - xmp_collapse is now lvt with l = 8, which leaks 0.11 nA at fs, 70 C.
 
+   In the clean-clone CI of 620039f, power_dip_held reads 0.0066 to 0.12% of VDD and
+   power_dip_release 67.2 to 132.9 us over the three corners and five samples, and 0.008 to
+   0.083% and 69.0 to 128 us on the macro's flat extraction. The sense also took the power
+   returns' worst figure from 6.0% to 0.053%. A dev deck with the extracted blocks and this
+   driver's schematic held a 1 us fall to 0.6 V with a 20 us stay under 0.01% of VDD at tt, ss,
+   ff, sf and fs, each at 0 and 70 C, with collapse up through the stay and back at 0 V after
+   the return.
+
 Layout
 ------
 
@@ -327,8 +335,10 @@ Release kick at the edge of the settling band
    A 20 × 20 um capacitor on VREF in place of 15 × 15 um brings the kick to 0.76% and the figure
    to 31.6 us, but the VREF node's time constant goes from about 4.5 to 8 us, past the 5 us the
    start-up delay is sized for, and ss_cold's start-up from 44.7 to 54.4 us (runs of the
-   extracted netlists by hand, 2026-12-23). We kept 15 × 15 um. The rows hold, and the figure is
-   stated in the datasheet as the release time at ff_hot.
+   extracted netlists by hand, 2026-12-23). We kept 15 × 15 um. The rows hold. After the
+   supply-collapse sense was added to the driver, cold_start and ref_startup read 31.1 us at
+   ff_hot in the clean-clone CI of 620039f, so the kick stayed under the band in that run; its
+   peak was not measured again.
 
 Benches
 -------

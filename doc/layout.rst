@@ -738,7 +738,7 @@ extracted driver. Its deck is the whole-monitor ramp bench, which includes the
 schematics of the other blocks. While drawing,
 ``signoff extract signoff/sentil_driver.toml sentil_driver`` runs the match in
 a second. The figures below are from its ``signoff run -j 2
-signoff/sentil_driver.toml`` in the clean-clone CI of c71e2fb, 2026-12-24,
+signoff/sentil_driver.toml`` in the clean-clone CI of 620039f, 2026-12-25,
 which ended SIGNOFF PASS for the driver.
 
 +------------+-----------------------------------------------------------------+
@@ -746,29 +746,29 @@ which ended SIGNOFF PASS for the driver.
 +============+=================================================================+
 | DRC        | no violation in Magic's full rules or in the kit's KLayout deck |
 +------------+-----------------------------------------------------------------+
-| LVS        | 42 devices and 10 ports match the schematic, which carries no   |
+| LVS        | 48 devices and 10 ports match the schematic, which carries no   |
 |            | estimated wire loads now that the block is drawn                |
 +------------+-----------------------------------------------------------------+
-| Extraction | capacitance only, 186.3 fF of wiring                            |
+| Extraction | capacitance only, 223.1 fF of wiring                            |
 +------------+-----------------------------------------------------------------+
 
 +---------+---------------------+---------------------+
 | Corner  | Release, 10 us ramp | Release, 10 ms ramp |
 +=========+=====================+=====================+
-| tt      | 103.5 us            | 28.3 us             |
+| tt      | 103.8 us            | 28.4 us             |
 +---------+---------------------+---------------------+
-| ss_cold | 136.8 us            | 22.3 us             |
+| ss_cold | 137.2 us            | 22.3 us             |
 +---------+---------------------+---------------------+
-| ff_hot  | 74.7 us             | 24.1 us             |
+| ff_hot  | 75.0 us             | 24.1 us             |
 +---------+---------------------+---------------------+
 
 The limit is 200 us. The schematic without its old wire estimates released in
 118.0 us after the 10 us ramp at ss_cold in the same configuration
 (``signoff sim signoff/sentil_driver.toml ramp --corner ss_cold --schematic``,
-run of 2026-12-24).
+run of 2026-12-24, on the driver before its supply-collapse sense).
 Most of the 19 us between the two is the bias-present sense (see Routing
-above). The rest lies in the delay and the deglitch filter, whose nodes carry
-16.5 fF and 8.8 fF of wiring beside their capacitors. The whole-monitor
+above). The rest lies in the delay and the deglitch filter, whose nodes carried
+16.5 fF and 8.8 fF of wiring beside their capacitors in that day's extraction. The whole-monitor
 configuration now lists the driver's layout as well.
 
 Macro, sentil
